@@ -1,0 +1,68 @@
+* bias_bank block bench: leg currents into the stage replicas, high gain then low power
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include cells/bias_bank.spice
+.include cells/bbgen.spice
+.param vdd=1.0
+
+* supply ramp and mode
+vdd vdd 0 pwl(0 0 100n {vdd})
+vmode mode 0 pwl(0 0 100n {vdd} 2u {vdd} 2.002u 0)
+iref vdd ibias 20u
+
+xbank ibias mode i1 i2 i3 i_bb vdd 0 bias_bank
+
+* replica loads, p-well held at 0.25 V
+vwell well 0 0.25
+vsense1 i1 replica1 0
+vsense2 i2 replica2 0
+vsense3 i3 replica3 0
+xreplica1 replica1 replica1 0 well sky130_fd_pr__nfet_01v8 L=0.18 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreplica2 replica2 replica2 0 well sky130_fd_pr__nfet_01v8 L=0.18 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xreplica3 replica3 replica3 0 well sky130_fd_pr__nfet_01v8 L=0.18 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* body-bias generator as the i_bb load
+vsense_bb i_bb bb 0
+xgen bb vpw pw vdd 0 bbgen
+vbody vpw pw 0
+
+.control
+set num_threads=1
+option method=gear
+save i(vsense1) i(vsense2) i(vsense3) i(vsense_bb) i(vdd) v(vdd) v(replica1)
+tran 2n 4u 0 2n
+
+* high gain at 1.9 us, low power at 3.9 us
+meas tran i1h find i(vsense1) at=1.9u
+meas tran i2h find i(vsense2) at=1.9u
+meas tran i3h find i(vsense3) at=1.9u
+meas tran ibbh find i(vsense_bb) at=1.9u
+meas tran supplyh find i(vdd) at=1.9u
+meas tran v1h find v(replica1) at=1.9u
+meas tran vddh find v(vdd) at=1.9u
+meas tran i1l find i(vsense1) at=3.9u
+meas tran i2l find i(vsense2) at=3.9u
+meas tran i3l find i(vsense3) at=3.9u
+meas tran ibbl find i(vsense_bb) at=3.9u
+meas tran supplyl find i(vdd) at=3.9u
+
+* start-up: 0.3 us after the ramp against the final value
+meas tran i1s find i(vsense1) at=0.4u
+meas tran i3s find i(vsense3) at=0.4u
+
+let i1_high_ua = i1h * 1e6
+let i2_high_ua = i2h * 1e6
+let i3_high_ua = i3h * 1e6
+let i_bb_high_ua = ibbh * 1e6
+let bank_high_ua = -supplyh * 1e6 - i1_high_ua - i2_high_ua - i3_high_ua - i_bb_high_ua
+let i1_low_ua = i1l * 1e6
+let i2_low_ua = i2l * 1e6
+let i3_low_ua = i3l * 1e6
+let i_bb_low_ua = ibbl * 1e6
+let bank_low_ua = -supplyl * 1e6 - i1_low_ua - i2_low_ua - i3_low_ua - i_bb_low_ua
+let leg1_headroom_mv = (vddh - v1h) * 1e3
+let startup_error_pct = 100 * max(abs(i1s / i1h - 1), abs(i3s / i3h - 1))
+print i1_high_ua i2_high_ua i3_high_ua i_bb_high_ua bank_high_ua
+print i1_low_ua i2_low_ua i3_low_ua i_bb_low_ua bank_low_ua
+print leg1_headroom_mv startup_error_pct
+.endc
+.end

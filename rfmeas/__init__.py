@@ -1,0 +1,1 @@
+"""RF measurements for nailbias-lna: S-parameters, stability, noise figure and gm/ID tables."""
