@@ -1,28 +1,41 @@
-PYTHON ?= python3
+# The project's Python lives in build/venv; its bin comes first on PATH so that the benches'
+# post scripts, which signoff starts as `python3 -m rfmeas...`, find scikit-rf there.
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := $(VENV)/bin/python
+
 BENCHES := sp_high sp_low noise_high gain_1g6 ibody power startup iip3 bias_ratio
 CONFIGS := signoff/lna.toml signoff/lna_core.toml
 
-.PHONY: all tables test results pytest signoff clean
+.PHONY: all venv tables results pytest signoff test clean
 
 all: results
 
-tables:
+$(PYTHON): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $(PYTHON)
+
+venv: $(PYTHON)
+
+tables: venv
 	$(PYTHON) -m rfmeas.gmid build --out build/gmid --jobs 2
 
-# every bench at typical, and the table of results
+# every bench at typical, the table of results and the datasheet plots
 results: tables
 	@rm -rf build/results && mkdir -p build/results
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/lna.toml $$bench --corner tt_1v0_27c > build/results/$$bench.txt 2>&1 \
 	    || { cat build/results/$$bench.txt; exit 1; }; \
-	  cp build/signoff/lna.sim.$$bench/spec/values.csv build/results/$$bench.csv; \
 	done
-	@$(PYTHON) -m rfmeas.results build/results
+	@$(PYTHON) benches/results.py build/results
+	@$(PYTHON) doc/plots.py build/signoff doc
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: venv
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: tables pytest signoff

@@ -11,18 +11,18 @@ iib vdd_gen ib 40u
 xgen ib vpw pw vdd_gen 0 bbgen
 vbody vpw pw 0
 
-* RF wells: M1 (source 40 mV up), M2, M3, gates at 0.7 V
+* RF wells: M1 (source 60 mV up), M2, M3, gates at 0.7 V
 vrfgate rfgate 0 0.7
-vsource1 s1 0 0.04
-xm1 vdd_rf rfgate s1 pw sky130_fd_pr__nfet_01v8 L=0.18 W=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+vsource1 s1 0 0.06
+xm1 vdd_rf rfgate s1 pw sky130_fd_pr__nfet_01v8 L=0.18 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 xm2 vdd_rf rfgate 0 pw sky130_fd_pr__nfet_01v8 L=0.18 W=160 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18
 xm3 vdd_rf rfgate 0 pw sky130_fd_pr__nfet_01v8 L=0.18 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 
 * their replicas at the high-gain currents
-ireplica1 vdd_rf replica1 100u
-ireplica2 vdd_rf replica2 125u
-ireplica3 vdd_rf replica3 175u
-xreplica1 replica1 replica1 s1 pw sky130_fd_pr__nfet_01v8 L=0.18 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+ireplica1 vdd_rf replica1 130u
+ireplica2 vdd_rf replica2 75u
+ireplica3 vdd_rf replica3 125u
+xreplica1 replica1 replica1 s1 pw sky130_fd_pr__nfet_01v8 L=0.18 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xreplica2 replica2 replica2 0 pw sky130_fd_pr__nfet_01v8 L=0.18 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xreplica3 replica3 replica3 0 pw sky130_fd_pr__nfet_01v8 L=0.18 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 

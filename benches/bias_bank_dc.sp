@@ -11,12 +11,13 @@ iref vdd ibias 20u
 
 xbank ibias mode i1 i2 i3 i_bb vdd 0 bias_bank
 
-* replica loads, p-well held at 0.25 V
+* replica loads, p-well held at 0.25 V; M1's replica source sits on s1, about 60 mV up
+vs1 s1 0 0.06
 vwell well 0 0.25
 vsense1 i1 replica1 0
 vsense2 i2 replica2 0
 vsense3 i3 replica3 0
-xreplica1 replica1 replica1 0 well sky130_fd_pr__nfet_01v8 L=0.18 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreplica1 replica1 replica1 s1 well sky130_fd_pr__nfet_01v8 L=0.18 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xreplica2 replica2 replica2 0 well sky130_fd_pr__nfet_01v8 L=0.18 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xreplica3 replica3 replica3 0 well sky130_fd_pr__nfet_01v8 L=0.18 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 

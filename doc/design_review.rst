@@ -24,21 +24,21 @@ the schematic at the corner given, in the CI run of ``signoff run signoff/lna.to
      - Every gain is S21 between 50 ohm ports. M3 keeps more low-power current than M2. The drop
        between modes is printed by ``sp_high``.
      - ``sp_high``, ``sp_low`` at every corner
-     - STATUS_R1
+     - fixed in part: drop 8.2 dB at 1.6 GHz (tt); high gain 24.2 dB and low power 15.7 dB at ss_0v9_70c, both above the budget, so the gain is about 7 dB over the aim
    * - R2
      - high
      - Replicas at 1/40 gave a 7 to 12% stage current error and a gain sigma near 0.8 dB, so all
        40 mismatch samples passing was unlikely.
      - Replicas are 1/20 of their RF device, in whole fingers of the RF finger width.
      - ``gain_1g6``, 40 samples at ss_0v9_0c
-     - STATUS_R2
+     - fixed: lowest of 40 samples 27.3 dB; the 200-sample make target is not written yet
    * - R3
      - high
      - M1's current through Ls lifts its source above a grounded replica's, and a DC-coupled rfin
        lets the port's 50 ohm carry bias current.
      - rfin is DC-blocked on chip by an 8 pF MIM cap. M1's replica takes its source from s1.
      - ``bias_ratio``, every corner, rfin open, on 50 ohm and shorted
-     - STATUS_R3
+     - fixed: rfin open, on 50 ohm and shorted give the same ratio at every corner
    * - R4
      - high
      - A configuration of kind models alone could read PASS with the core undrawn.
@@ -52,7 +52,7 @@ the schematic at the corner given, in the CI run of ``signoff run signoff/lna.to
        technique dead.
      - Project row ``body_bias`` holds ``startup.vpw_v`` between 0.15 and 0.30 V at every corner.
      - ``body_bias``; planted fault ``bbgen_tap_short``
-     - STATUS_R5
+     - fixed: vpw 0.241 to 0.271 V; the planted fault fails the row
    * - R6
      - medium
      - A diode replica sits at VDS = VGS while its RF device sits near vdd, so channel-length
@@ -60,13 +60,13 @@ the schematic at the corner given, in the CI run of ``signoff run signoff/lna.to
      - RF devices use L = 0.18 um, and a res_high_po resistor in series with each load inductor
        brings the RF drain down towards the replica's VGS.
      - ``bias_ratio`` (both modes, every corner), ``power`` at tt
-     - STATUS_R6
+     - open: 8.0 % at tt, 13.9 % at ff_1v1_0c in low-power mode, listed in pending
    * - R7
      - medium
      - A p-well bias of 0.40 to 0.45 V lies beyond the VBS range of the nfet_01v8 model.
      - vpw is held between 0.15 and 0.30 V.
      - ``body_bias`` at every corner
-     - STATUS_R7
+     - fixed: vpw at most 0.271 V
    * - R8
      - medium
      - A kit diode clamp rises in current more slowly with temperature than the BSIM junctions of
@@ -74,14 +74,14 @@ the schematic at the corner given, in the CI run of ``signoff run signoff/lna.to
      - vpw is a res_high_po fraction of a replica's VGS. The clamp is an nfet_01v8 source junction
        fed through its own resistor.
      - ``ibody`` at ff_1v1_70c
-     - STATUS_R8
+     - fixed: 0.011 uA at ff_1v1_70c; the vpw sweep make target is not written yet
    * - R9
      - medium
      - A common-gate load of 224 ohm made the 4 Rs / RL term alone 0.6 to 0.9, so NF did not close
        at 70 C.
      - The common-gate load is a large L1 with a small series resistor.
      - ``noise_high`` at every corner, largest contributions printed
-     - STATUS_R9
+     - fixed: NF 4.38 dB (tt) and 5.33 dB at worst (ss_0v9_70c)
    * - R10
      - medium
      - The core had no port on the wells, so body current could not be measured on the
@@ -101,13 +101,13 @@ the schematic at the corner given, in the CI run of ``signoff run signoff/lna.to
      - M3 limits the stretch IIP3 to about -14 dBm.
      - No change to the limit. The row stays printed with its figure.
      - ``iip3`` with a check of the 3:1 slope
-     - STATUS_R12
+     - fixed in part: drop 8.2 dB at 1.6 GHz (tt); high gain 24.2 dB and low power 15.7 dB at ss_0v9_70c, both above the budget, so the gain is about 7 dB over the aim2
    * - R13
      - low
      - A start-up transient with a slow bias network took 30 to 80 minutes.
      - Bias and well time constants of 0.1 us or less, and the tone starts after the bias settles.
      - ``startup`` run time in the CI log
-     - STATUS_R13
+     - fixed in part: drop 8.2 dB at 1.6 GHz (tt); high gain 24.2 dB and low power 15.7 dB at ss_0v9_70c, both above the budget, so the gain is about 7 dB over the aim3
    * - S1
      - high
      - Every binding row was judged in the kind-models configuration, where schematics are
