@@ -14,7 +14,8 @@ xcp1 dm1 vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * interstage 1, 5 pF in series with Lg into M2's gate
 xc1 dm1 lg_a sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-* M2 40 x 4 um: 1.5 mA at 9.4 uA/um, gm/ID 14.4, fT 15 GHz (tt, VDS 0.8, VBS 0.25)
+* M2 40 x 4 um: 1.5 mA at 9.4 uA/um, gm/ID 14.4, fT 15 GHz (tt, VDS 0.8, VBS 0.25);
+* replica 2 x 4 um at 75 uA sits at VGS 0.725 V
 xcs1 lg_b dm2 pw vss i2 cs_stage wf=4 nrf=40 nrep=2
 * 1.5 mA x 150 ohm
 xr2 dm2 d2 vss sky130_fd_pr__res_high_po w=10 l=3.32
@@ -24,7 +25,8 @@ xcp2 dm2 vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 * interstage 2, 3.24 pF in series with Lb into M3's gate
 xc2 dm2 lb_a sky130_fd_pr__cap_mim_m3_1 w=40.1 l=40.1
-* M3 40 x 5 um: 2.5 mA at 12.5 uA/um, gm/ID 13.3, fT 18.5 GHz (tt, VDS 0.9, VBS 0.25)
+* M3 40 x 5 um: 2.5 mA at 12.5 uA/um, gm/ID 13.3, fT 18.5 GHz (tt, VDS 0.9, VBS 0.25);
+* replica 2 x 5 um at 125 uA sits at VGS 0.745 V
 xcs2 lb_b dm3 pw vss i3 cs_stage wf=5 nrf=40 nrep=2
 * 2.5 mA x 80 ohm
 xr3 dm3 d3 vss sky130_fd_pr__res_high_po w=20 l=3.62

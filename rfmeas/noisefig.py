@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from rfmeas.sparams import BAND, CENTER, MeasurementError, check_grid, require_span, value_at, worst
+from rfmeas.sparams import (BAND, CENTER, MeasurementError, check_grid, parse_row, print_figures,
+                            read_text, require_span, value_at, worst)
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -16,14 +17,7 @@ HEADER = ["frequency", "inoise_spectrum"]
 
 def read_wrdata(path):
     """Frequency (Hz) and inoise_spectrum (V/sqrt(Hz)) from `wrdata FILE inoise_spectrum`."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    text = path.read_text()
-    if not text.strip():
-        raise MeasurementError(f"{path}: empty file")
-    if not text.endswith("\n"):
-        raise MeasurementError(f"{path}: last line is cut short")
+    text = read_text(path)
 
     rows = []
     for number, line in enumerate(text.splitlines(), start=1):
@@ -35,15 +29,7 @@ def read_wrdata(path):
         if not rows and fields == HEADER:
             continue
 
-        if len(fields) != 2:
-            raise MeasurementError(
-                f"{path}:{number}: {len(fields)} columns, expected frequency and inoise_spectrum")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise MeasurementError(f"{path}:{number}: NaN or infinite value")
+        row = parse_row(fields, 2, f"{path}:{number}", "columns, expected frequency and inoise_spectrum")
         if row[1] <= 0:
             raise MeasurementError(f"{path}:{number}: inoise of {row[1]:g} is not positive")
         rows.append(row)
@@ -119,16 +105,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        figures = measure(args.noise, args.rs)
         shares = read_contributions(args.contributions) if args.contributions else []
     except (MeasurementError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    for name, share in shares[:args.top]:
-        print(f"noise share {100 * share:5.1f} % {name}")
-    return 0
+    code = print_figures(lambda: measure(args.noise, args.rs))
+    if code == 0:
+        for name, share in shares[:args.top]:
+            print(f"noise share {100 * share:5.1f} % {name}")
+    return code
 
 
 if __name__ == "__main__":

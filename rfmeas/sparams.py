@@ -26,6 +26,46 @@ class MeasurementError(ValueError):
     pass
 
 
+# text files from ngspice
+
+def read_text(path):
+    """Whole text of an ngspice output file; a missing, empty or cut file is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    text = path.read_text()
+    if not text.strip():
+        raise MeasurementError(f"{path}: empty file")
+    if not text.endswith("\n"):
+        raise MeasurementError(f"{path}: last line is cut short")
+    return text
+
+
+def parse_row(fields, count, where, what):
+    """Numbers of one data row, each finite, exactly `count` of them."""
+    if len(fields) != count:
+        raise MeasurementError(f"{where}: {len(fields)} {what}")
+    try:
+        row = [float(field) for field in fields]
+    except ValueError:
+        raise MeasurementError(f"{where}: not a number in {' '.join(fields)!r}") from None
+    if not all(math.isfinite(value) for value in row):
+        raise MeasurementError(f"{where}: NaN or infinite value")
+    return row
+
+
+def print_figures(measure):
+    """CLI ending: the figures as `name = value`, or an error and exit code 1 with nothing printed."""
+    try:
+        figures = measure()
+    except (MeasurementError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
 # grid checks
 
 def require_span(freq, span, what="grid", tol=FREQ_TOL):
@@ -102,11 +142,7 @@ def _parse_options(fields, path, number):
 
 def _scan_touchstone(path):
     """Check the raw text line by line and return its frequencies in Hz."""
-    text = path.read_text()
-    if not text.strip():
-        raise MeasurementError(f"{path}: empty file")
-    if not text.endswith("\n"):
-        raise MeasurementError(f"{path}: last line is cut short")
+    text = read_text(path)
 
     unit = None
     freq = []
@@ -122,16 +158,7 @@ def _scan_touchstone(path):
         if unit is None:
             raise MeasurementError(f"{path}:{number}: data before the option line")
 
-        fields = body.split()
-        if len(fields) != 9:
-            raise MeasurementError(
-                f"{path}:{number}: {len(fields)} numbers where a two-port row has 9")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number in {body!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise MeasurementError(f"{path}:{number}: NaN or infinite value")
+        row = parse_row(body.split(), 9, f"{path}:{number}", "numbers where a two-port row has 9")
         freq.append(row[0] * unit)
 
     if unit is None:
@@ -273,14 +300,7 @@ def main(argv=None):
     parser.add_argument("--other", help="same circuit in the other mode (.s2p)")
     args = parser.parse_args(argv)
 
-    try:
-        figures = measure(args.coarse, args.fine, args.other)
-    except (MeasurementError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return print_figures(lambda: measure(args.coarse, args.fine, args.other))
 
 
 if __name__ == "__main__":

@@ -1,13 +1,11 @@
 """Two-tone intermodulation: IIP3 from transient output records at two or more input levels."""
 
 import argparse
-import math
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from rfmeas.sparams import MeasurementError
+from rfmeas.sparams import MeasurementError, parse_row, print_figures, read_text
 
 LOAD = 50.0
 SLOPE_IM3 = (2.5, 3.5)
@@ -16,28 +14,13 @@ SLOPE_FUNDAMENTAL = (0.8, 1.2)
 
 def read_record(path):
     """Time and voltage from `wrdata FILE v(node)` after `linearize`."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    text = path.read_text()
-    if not text.strip():
-        raise MeasurementError(f"{path}: empty file")
-    if not text.endswith("\n"):
-        raise MeasurementError(f"{path}: last line is cut short")
+    text = read_text(path)
     rows = []
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
         if not fields or not rows and not _is_number(fields[0]):
             continue
-        if len(fields) != 2:
-            raise MeasurementError(f"{path}:{number}: {len(fields)} columns, expected time and voltage")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise MeasurementError(f"{path}:{number}: NaN or infinite value")
-        rows.append(row)
+        rows.append(parse_row(fields, 2, f"{path}:{number}", "columns, expected time and voltage"))
     if len(rows) < 16:
         raise MeasurementError(f"{path}: {len(rows)} samples")
     data = np.array(rows)
@@ -104,20 +87,16 @@ def main(argv=None):
     parser.add_argument("--load", type=float, default=LOAD)
     args = parser.parse_args(argv)
 
-    try:
+    def measure():
         records = []
         for item in args.tone:
             level, _, path = item.partition(":")
             if not path:
                 raise MeasurementError(f"--tone {item!r} is not DBM:FILE")
             records.append((float(level), *read_record(path)))
-        figures = analyse(records, args.f1, args.f2, args.load)
-    except (MeasurementError, OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+        return analyse(records, args.f1, args.f2, args.load)
+
+    return print_figures(measure)
 
 
 if __name__ == "__main__":
