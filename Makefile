@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 BENCHES := sp_high sp_low noise_high gain_1g6 ibody power startup iip3 bias_ratio
 CONFIGS := signoff/lna.toml signoff/lna_core.toml
 
-.PHONY: all venv tables results pytest signoff test clean
+.PHONY: all venv tables results pytest signoff test mismatch vpw-sweep clean
 
 all: results
 
@@ -41,6 +41,13 @@ signoff: venv
 test: tables pytest signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# longer sweeps, recorded in doc/sweeps.rst
+mismatch: venv
+	signoff sim signoff/lna.toml gain_1g6 --corner ss_0v9_0c --samples 300
+
+vpw-sweep: venv
+	signoff sim signoff/lna.toml vpw_sweep --corner ff_1v1_70c
 
 clean:
 	rm -rf build

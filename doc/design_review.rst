@@ -30,8 +30,8 @@ the schematic at the corner given, in the CI run of ``signoff run signoff/lna.to
      - Replicas at 1/40 gave a 7 to 12% stage current error and a gain sigma near 0.8 dB, so all
        40 mismatch samples passing was unlikely.
      - Replicas are 1/20 of their RF device, in whole fingers of the RF finger width.
-     - ``gain_1g6``, 40 samples at ss_0v9_0c
-     - fixed: lowest of 40 samples 27.3 dB; the 200-sample make target is not written yet
+     - ``gain_1g6``, 40 samples at ss_0v9_0c, and ``make mismatch``
+     - fixed: lowest of 40 samples 27.3 dB; ``make mismatch`` (300 samples) lowest 27.1 dB, sigma 0.32 dB
    * - R3
      - high
      - M1's current through Ls lifts its source above a grounded replica's, and a DC-coupled rfin
@@ -73,8 +73,8 @@ the schematic at the corner given, in the CI run of ``signoff run signoff/lna.to
        the RF devices, so the RF junctions could carry 136 uA hot.
      - vpw is a res_high_po fraction of a replica's VGS. The clamp is an nfet_01v8 source junction
        fed through its own resistor.
-     - ``ibody`` at ff_1v1_70c
-     - fixed: 0.011 uA at ff_1v1_70c; the vpw sweep make target is not written yet
+     - ``ibody`` at ff_1v1_70c, ``make vpw-sweep``
+     - fixed: 0.011 uA at ff_1v1_70c, and 2.2 uA with the wells forced to 0.45 V (``make vpw-sweep``); the clamp current is not printed by ``ibody``
    * - R9
      - medium
      - A common-gate load of 224 ohm made the 4 Rs / RL term alone 0.6 to 0.9, so NF did not close
