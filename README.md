@@ -90,6 +90,9 @@ make results   # gm/ID tables, every bench at tt_1v0_27c, the table of results a
 make test      # gm/ID tables, pytest, signoff run on every configuration, then signoff/pending
 ```
 
+Two longer sweeps, `make mismatch` (300 mismatch samples at ss_0v9_0c) and `make vpw-sweep` (body
+current against a forced well bias at ff_1v1_70c), are recorded in `doc/sweeps.rst`.
+
 `signoff` is a tool that this project needs and does not contain. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. Today both configurations end SIGNOFF OPEN: everything that
 fails is listed in `signoff/pending`, which `make test` prints. The core is not drawn, so its DRC,
