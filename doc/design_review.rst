@@ -116,4 +116,4 @@ the schematic at the corner given, in the CI run of ``signoff run signoff/lna.to
        (gain, NF, S11, K and delta at every corner), with the same benches placing the extracted
        core inside the six inductors. They fail while the core is undrawn.
      - ``signoff run signoff/lna_core.toml``
-     - not built yet: rows stand in ``signoff/pending`` until the core is drawn
+     - fixed: the rows fail while the core is undrawn and stand in ``signoff/pending``
