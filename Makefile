@@ -29,7 +29,7 @@ results: tables
 	  signoff sim signoff/lna.toml $$bench --corner tt_1v0_27c > build/results/$$bench.txt 2>&1 \
 	    || { cat build/results/$$bench.txt; exit 1; }; \
 	done
-	@$(PYTHON) benches/results.py build/results
+	@$(PYTHON) benches/results.py build/results $(BENCHES)
 	@$(PYTHON) doc/plots.py build/signoff doc
 
 pytest: venv

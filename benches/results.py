@@ -4,9 +4,6 @@ import re
 import sys
 from pathlib import Path
 
-BENCHES = ["sp_high", "sp_low", "noise_high", "gain_1g6", "ibody", "power", "startup", "iip3", "bias_ratio"]
-
-
 def rows_of(table):
     lines = [line for line in table.read_text().splitlines() if line.startswith("|")]
     if len(lines) < 3:
@@ -14,11 +11,11 @@ def rows_of(table):
     return lines[2:]
 
 
-def main(out):
+def main(out, benches):
     out = Path(out)
     header = ["| Row | Limit | Value | Unit | Corner | Status | Run |", "|---|---|---|---|---|---|---|"]
     body = []
-    for bench in BENCHES:
+    for bench in benches:
         table = Path("build/signoff") / f"lna.sim.{bench}" / "spec" / "table.md"
         if not table.is_file():
             raise SystemExit(f"{table}: missing; run `make results`")
@@ -33,4 +30,6 @@ def main(out):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/results")
+    if len(sys.argv) < 3:
+        raise SystemExit("usage: results.py OUT BENCH...")
+    main(sys.argv[1], sys.argv[2:])
