@@ -12,8 +12,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+from rfmeas.common import read_touchstone
 from rfmeas.noisefig import noise_figure_db, read_wrdata
-from rfmeas.sparams import gain_db, read_touchstone, s11_db
+from rfmeas.sparams import gain_db, s11_db
 
 CORNER = "tt_1v0_27c"
 

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from rfmeas.sparams import (BAND, CENTER, MeasurementError, check_grid, parse_row, print_figures,
-                            read_text, require_span, value_at, worst)
+from rfmeas.common import (BAND, CENTER, MeasurementError, check_grid, parse_row, print_figures,
+                           read_text, require_span, value_at, worst)
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0

@@ -3,7 +3,7 @@
 import numpy as np
 import skrf
 
-from rfmeas.sparams import FREQ_TOL, STABILITY_SPAN, MeasurementError, band_mask, merge, require_span
+from rfmeas.common import FREQ_TOL, STABILITY_SPAN, MeasurementError, band_mask, merge, require_span
 
 FINE_STEP = 1e6
 

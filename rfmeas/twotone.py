@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from rfmeas.sparams import MeasurementError, parse_row, print_figures, read_text
+from rfmeas.common import MeasurementError, parse_row, print_figures, read_text
 
 LOAD = 50.0
 SLOPE_IM3 = (2.5, 3.5)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from rfmeas import noisefig
-from rfmeas.sparams import MeasurementError
+from rfmeas.common import MeasurementError
 
 BOLTZMANN = 1.380649e-23
 GRID = np.linspace(0.8e9, 2.5e9, 171)

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from rfmeas import sparams
-from rfmeas.sparams import MeasurementError
+from rfmeas import common, sparams
+from rfmeas.common import MeasurementError
 
 Z0 = 50.0
 COARSE = np.linspace(0.1e9, 10e9, 991)
@@ -29,7 +29,7 @@ def s_from_z(z):
 
 @pytest.mark.parametrize("loss", [6, 10])
 def test_pi_pad_gain_is_minus_loss(pad_runs, loss):
-    network = sparams.read_touchstone(pad_runs[loss]["s2p"])
+    network = common.read_touchstone(pad_runs[loss]["s2p"])
     figures = sparams.band_figures(network)
 
     assert figures["gain_min_db"] == pytest.approx(-loss, abs=0.1)
@@ -58,7 +58,7 @@ def test_asymmetric_pad_port_order(sp_run):
     expected = s_from_z(z)
     assert abs(expected[0, 0] - expected[1, 1]) > 0.1
 
-    network = sparams.read_touchstone(sp_run("unequal T-pad", "xpad p1 p2 tee_pad"))
+    network = common.read_touchstone(sp_run("unequal T-pad", "xpad p1 p2 tee_pad"))
     assert np.allclose(network.s, expected, atol=1e-5)
 
     swapped = network.s[:, ::-1, ::-1]
@@ -74,7 +74,7 @@ def test_unilateral_port_order(sp_run):
     assert (s11, s21) == pytest.approx((0.2, -4.0))
 
     path = sp_run("unilateral VCCS", "xamp p1 p2 vccs_amp")
-    network = sparams.read_touchstone(path)
+    network = common.read_touchstone(path)
     assert np.allclose(network.s[:, 0, 0], s11, atol=1e-5)
     assert np.allclose(network.s[:, 1, 0], s21, atol=1e-5)
     assert np.allclose(network.s[:, 0, 1], 0, atol=1e-9)
@@ -108,7 +108,7 @@ def test_gain_min_at_either_edge(tmp_path, s2p_file, low, high, worst_ghz):
     gain[nearest(COARSE, 2.5e9)] = high
     path = write_gain_profile(s2p_file, tmp_path / "edges.s2p", COARSE, gain)
 
-    figures = sparams.band_figures(sparams.read_touchstone(path))
+    figures = sparams.band_figures(common.read_touchstone(path))
     assert figures["gain_min_db"] == pytest.approx(-3.0, abs=1e-6)
     assert figures["gain_min_ghz"] == pytest.approx(worst_ghz, abs=1e-9)
 
@@ -120,7 +120,7 @@ def test_s11_max_at_either_edge(tmp_path, s2p_file, low, high, worst_ghz):
     s11[nearest(COARSE, 2.5e9)] = high
     path = write_gain_profile(s2p_file, tmp_path / "edges.s2p", COARSE, 10.0, s11)
 
-    figures = sparams.band_figures(sparams.read_touchstone(path))
+    figures = sparams.band_figures(common.read_touchstone(path))
     assert figures["s11_max_db"] == pytest.approx(-5.0, abs=1e-6)
     assert figures["s11_max_ghz"] == pytest.approx(worst_ghz, abs=1e-9)
 
@@ -135,7 +135,7 @@ def test_worst_written_just_off_the_edge(tmp_path, s2p_file, edge, written):
     path = write_gain_profile(s2p_file, tmp_path / "edge.s2p", freq, gain)
     assert f"{written:.9e}" in path.read_text()
 
-    figures = sparams.band_figures(sparams.read_touchstone(path))
+    figures = sparams.band_figures(common.read_touchstone(path))
     assert figures["gain_min_db"] == pytest.approx(1.0, abs=1e-6)
     assert figures["gain_min_ghz"] == pytest.approx(edge / 1e9, abs=1e-6)
 
@@ -148,7 +148,7 @@ def test_worst_in_ghz_file_on_the_edge(tmp_path, s2p_file):
     path = write_gain_profile(s2p_file, tmp_path / "ghz.s2p", freq, gain, unit="GHz")
     assert "7.999999990e-01" in path.read_text()
 
-    figures = sparams.band_figures(sparams.read_touchstone(path))
+    figures = sparams.band_figures(common.read_touchstone(path))
     assert figures["gain_min_db"] == pytest.approx(2.0, abs=1e-6)
     assert figures["gain_min_ghz"] == pytest.approx(0.8, abs=1e-6)
 
@@ -163,7 +163,7 @@ def test_worst_just_outside_the_band_is_ignored(tmp_path, s2p_file):
     s11[nearest(COARSE, 2.0e9)] = -12.0
     path = write_gain_profile(s2p_file, tmp_path / "outside.s2p", COARSE, gain, s11)
 
-    figures = sparams.band_figures(sparams.read_touchstone(path))
+    figures = sparams.band_figures(common.read_touchstone(path))
     assert figures["gain_min_db"] == pytest.approx(8.0, abs=1e-6)
     assert figures["gain_min_ghz"] == pytest.approx(1.2, abs=1e-9)
     assert figures["s11_max_db"] == pytest.approx(-12.0, abs=1e-6)
@@ -174,14 +174,14 @@ def test_gain_at_1g6_on_grid_is_not_interpolated(tmp_path, s2p_file):
     gain = np.full(len(COARSE), 10.0)
     gain[nearest(COARSE, 1.6e9)] = 14.0
     path = write_gain_profile(s2p_file, tmp_path / "grid.s2p", COARSE, gain)
-    assert sparams.band_figures(sparams.read_touchstone(path))["gain_1g6_db"] == pytest.approx(14.0)
+    assert sparams.band_figures(common.read_touchstone(path))["gain_1g6_db"] == pytest.approx(14.0)
 
 
 def test_gain_at_1g6_off_grid_is_interpolated(tmp_path, s2p_file):
     freq = np.arange(0.795e9, 2.506e9, 10e6)
     gain = 10.0 + (freq - 1.595e9) / 10e6
     path = write_gain_profile(s2p_file, tmp_path / "offset.s2p", freq, gain)
-    assert sparams.band_figures(sparams.read_touchstone(path))["gain_1g6_db"] == pytest.approx(10.5)
+    assert sparams.band_figures(common.read_touchstone(path))["gain_1g6_db"] == pytest.approx(10.5)
 
 
 # merging and the other mode
@@ -191,7 +191,7 @@ def test_merge_takes_the_union_of_grids(tmp_path, s2p_file, network_s):
     coarse_path = s2p_file(tmp_path / "coarse.s2p", COARSE, network_s(len(COARSE), 0.1, 2, 0.01, 0.1))
     fine_path = s2p_file(tmp_path / "fine.s2p", fine, network_s(len(fine), 0.1, 2, 0.01, 0.1))
 
-    merged = sparams.merge([sparams.read_touchstone(coarse_path), sparams.read_touchstone(fine_path)])
+    merged = common.merge([common.read_touchstone(coarse_path), common.read_touchstone(fine_path)])
     shared = np.sum(np.min(np.abs(fine[:, None] - COARSE[None, :]), axis=1) < 1)
     assert shared == 31
     assert len(merged.f) == len(COARSE) + len(fine) - shared
@@ -203,7 +203,7 @@ def test_merge_rejects_different_circuits(tmp_path, s2p_file, network_s):
     coarse_path = s2p_file(tmp_path / "coarse.s2p", COARSE, network_s(len(COARSE), 0.1, 2, 0.01, 0.1))
     fine_path = s2p_file(tmp_path / "fine.s2p", fine, network_s(len(fine), 0.1, 3, 0.01, 0.1))
     with pytest.raises(MeasurementError, match="disagree"):
-        sparams.merge([sparams.read_touchstone(coarse_path), sparams.read_touchstone(fine_path)])
+        common.merge([common.read_touchstone(coarse_path), common.read_touchstone(fine_path)])
 
 
 def test_gain_drop_between_modes(tmp_path, s2p_file):
@@ -214,7 +214,7 @@ def test_gain_drop_between_modes(tmp_path, s2p_file):
     low_gain[nearest(COARSE, 3.0e9)] = -40.0
     low = write_gain_profile(s2p_file, tmp_path / "low.s2p", COARSE, low_gain)
 
-    figures = sparams.gain_drop(sparams.read_touchstone(high), sparams.read_touchstone(low))
+    figures = sparams.gain_drop(common.read_touchstone(high), common.read_touchstone(low))
     assert figures["other_gain_1g6_db"] == pytest.approx(12.0)
     assert figures["drop_1g6_db"] == pytest.approx(8.0)
     assert figures["drop_min_db"] == pytest.approx(5.0)
@@ -338,7 +338,7 @@ def test_broken_file_fails_cli(broken_file, cli, fault):
 
 def test_missing_file_fails(tmp_path, cli):
     with pytest.raises(MeasurementError, match="no such file"):
-        sparams.read_touchstone(tmp_path / "coarse.s2p")
+        common.read_touchstone(tmp_path / "coarse.s2p")
     result = cli("rfmeas.sparams", tmp_path / "coarse.s2p")
     assert result.returncode != 0
     assert result.figures == {}
@@ -348,14 +348,14 @@ def test_band_not_covered_fails(tmp_path, s2p_file, network_s):
     freq = np.arange(0.9e9, 2.5e9 + 1, 10e6)
     path = s2p_file(tmp_path / "narrow.s2p", freq, network_s(len(freq), 0.1, 2, 0.01, 0.1))
     with pytest.raises(MeasurementError, match="covers"):
-        sparams.band_figures(sparams.read_touchstone(path))
+        sparams.band_figures(common.read_touchstone(path))
 
 
 def test_not_a_two_port_file_fails(tmp_path, pad_runs, cli):
     path = tmp_path / "coarse.s1p"
     path.write_text(pad_runs[6]["s2p"].read_text())
     with pytest.raises(MeasurementError, match="two-port"):
-        sparams.read_touchstone(path)
+        common.read_touchstone(path)
     assert cli("rfmeas.sparams", path).returncode != 0
 
 

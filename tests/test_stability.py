@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rfmeas import sparams, stability
-from rfmeas.sparams import MeasurementError
+from rfmeas import common, stability
+from rfmeas.common import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
 COARSE = np.linspace(0.1e9, 10e9, 991)
@@ -23,7 +23,7 @@ def test_pi_pad_k_above_one(pad_runs, loss, k_expected):
     s = 10 ** (-loss / 20)
     assert (1 + s**4) / (2 * s**2) == pytest.approx(k_expected, abs=1e-4)
 
-    network = sparams.read_touchstone(pad_runs[loss]["s2p"])
+    network = common.read_touchstone(pad_runs[loss]["s2p"])
     k, _ = stability.k_min([network])
     delta, _ = stability.delta_max([network])
     assert k == pytest.approx(k_expected, abs=1e-3)
@@ -31,7 +31,7 @@ def test_pi_pad_k_above_one(pad_runs, loss, k_expected):
 
 
 def test_hand_set_k_below_one():
-    network = sparams.read_touchstone(CASES / "k_below_one.s2p")
+    network = common.read_touchstone(CASES / "k_below_one.s2p")
     assert network.s[0] == pytest.approx(np.array([[0.5, 0.2], [3j, 0.5]]), abs=1e-9)
     k_hand, delta_hand = rollett(0.5, 3j, 0.2, 0.5)
     assert (k_hand, delta_hand) == pytest.approx((0.76875, 0.65))
@@ -43,7 +43,7 @@ def test_hand_set_k_below_one():
 
 
 def test_unilateral_k_is_infinite(sp_run):
-    network = sparams.read_touchstone(sp_run("unilateral VCCS", "xamp p1 p2 vccs_amp"))
+    network = common.read_touchstone(sp_run("unilateral VCCS", "xamp p1 p2 vccs_amp"))
     k, _ = stability.k_min(network)
     assert np.isinf(k)
     assert stability.delta_max(network)[0] == pytest.approx(0.2 / 3, abs=1e-5)
@@ -59,7 +59,7 @@ def test_k_min_and_delta_max_found_anywhere(tmp_path, s2p_file, network_s, where
     s12[index] = 0.2
     s11[index] = 0.9
     path = s2p_file(tmp_path / "one.s2p", COARSE, network_s(len(COARSE), s11, 3.0, s12, 0.5))
-    network = sparams.read_touchstone(path)
+    network = common.read_touchstone(path)
 
     k_hand, delta_hand = rollett(0.9, 3.0, 0.2, 0.5)
     k, k_freq = stability.k_min(network)
@@ -73,7 +73,7 @@ def test_k_min_and_delta_max_found_anywhere(tmp_path, s2p_file, network_s, where
 def test_stability_span_must_be_covered(tmp_path, s2p_file, network_s):
     freq = COARSE[:-1]
     path = s2p_file(tmp_path / "short.s2p", freq, network_s(len(freq), 0.3, 3.0, 0.02, 0.5))
-    network = sparams.read_touchstone(path)
+    network = common.read_touchstone(path)
     with pytest.raises(MeasurementError, match="covers"):
         stability.k_min(network)
     with pytest.raises(MeasurementError, match="covers"):
@@ -93,7 +93,7 @@ def dip_s12(freq):
 
 
 def dip_network(s2p_file, network_s, path, freq):
-    return sparams.read_touchstone(
+    return common.read_touchstone(
         s2p_file(path, freq, network_s(len(freq), 0.5, 3.0, dip_s12(freq), 0.5)))
 
 
@@ -154,7 +154,7 @@ def test_refine_window_is_five_percent_around_the_lowest_k():
 ])
 def test_check_fine_grid(tmp_path, s2p_file, network_s, start, stop, step, ok):
     freq = np.arange(start, stop + 1, step)
-    fine = sparams.read_touchstone(
+    fine = common.read_touchstone(
         s2p_file(tmp_path / "fine.s2p", freq, network_s(len(freq), 0.5, 3.0, 0.02, 0.5)))
     window = (2.85e9, 3.15e9)
     if ok:

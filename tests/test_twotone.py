@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rfmeas.sparams import MeasurementError
+from rfmeas.common import MeasurementError
 from rfmeas.twotone import analyse, main, read_record, tone_dbm
 
 F1, F2 = 1.59e9, 1.61e9
