@@ -1,9 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from rfmeas import noisefig
 from rfmeas.common import MeasurementError
 
+CASES = Path(__file__).parent / "cases"
 BOLTZMANN = 1.380649e-23
 GRID = np.linspace(0.8e9, 2.5e9, 171)
 FIGURES = ["nf_max_db", "nf_max_ghz", "nf_min_db", "nf_1g6_db"]
@@ -99,7 +102,6 @@ def test_worst_written_just_off_the_edge(tmp_path, wrdata_file, index, written):
     nf[index] = 6.0
     path = tmp_path / "noise.dat"
     path.write_text("".join(f" {f:.9e}  {value:.8e} \n" for f, value in zip(freq, inoise_for(nf))))
-    assert f"{written:.9e}" in path.read_text()
 
     figures = noisefig.measure(path)
     assert figures["nf_max_db"] == pytest.approx(6.0, abs=1e-6)
@@ -128,6 +130,16 @@ def test_nf_at_1g6_on_and_off_grid(tmp_path, wrdata_file):
     nf = 3.0 + (freq - 1.595e9) / 10e6 * 0.2
     assert noisefig.measure(wrdata_file(tmp_path / "off.dat", freq, inoise_for(nf)))["nf_1g6_db"] == \
         pytest.approx(3.1, abs=1e-3)
+
+
+# noise shares
+
+def test_shares_are_of_noise_power():
+    # ngspice's noise2 plot for a 50 ohm source into 150 ohm. Its totals are rms volts, and the
+    # source resistor r1 gives 3/4 of the output noise power.
+    shares = noisefig.read_contributions(CASES / "divider_contributions.txt")
+    assert [name for name, _ in shares] == ["r1", "r2"]
+    assert [share for _, share in shares] == pytest.approx([0.75, 0.25], abs=1e-3)
 
 
 # broken or truncated files

@@ -2,6 +2,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import skrf
 
 from rfmeas import common, stability
 from rfmeas.common import MeasurementError
@@ -21,7 +22,6 @@ def rollett(s11, s21, s12, s22):
 def test_pi_pad_k_above_one(pad_runs, loss, k_expected):
     # matched pad: S11 = S22 = 0 and S21 = S12 = s, so K = (1 + s^4) / (2 s^2) and |Delta| = s^2
     s = 10 ** (-loss / 20)
-    assert (1 + s**4) / (2 * s**2) == pytest.approx(k_expected, abs=1e-4)
 
     network = common.read_touchstone(pad_runs[loss]["s2p"])
     k, _ = stability.k_min([network])
@@ -33,13 +33,19 @@ def test_pi_pad_k_above_one(pad_runs, loss, k_expected):
 def test_hand_set_k_below_one():
     network = common.read_touchstone(CASES / "k_below_one.s2p")
     assert network.s[0] == pytest.approx(np.array([[0.5, 0.2], [3j, 0.5]]), abs=1e-9)
-    k_hand, delta_hand = rollett(0.5, 3j, 0.2, 0.5)
-    assert (k_hand, delta_hand) == pytest.approx((0.76875, 0.65))
 
     k, _ = stability.k_min(network)
     delta, _ = stability.delta_max(network)
     assert k == pytest.approx(0.76875, abs=1e-6)
     assert delta == pytest.approx(0.65, abs=1e-6)
+
+
+def test_nan_k_fails(network_s):
+    # The readers refuse NaN, so this network is built in memory.
+    frequency = skrf.Frequency.from_f([0.1e9, 5.05e9, 10e9], unit="hz")
+    network = skrf.Network(frequency=frequency, s=network_s(3, [0.5, np.nan, 0.5], 3.0, 0.2, 0.5), z0=50)
+    with pytest.raises(MeasurementError, match="NaN"):
+        stability.k_min(network)
 
 
 def test_unilateral_k_is_infinite(sp_run):
@@ -68,6 +74,25 @@ def test_k_min_and_delta_max_found_anywhere(tmp_path, s2p_file, network_s, where
     assert k_freq == pytest.approx(where, abs=1)
     assert delta == pytest.approx(delta_hand, abs=1e-6)
     assert delta_freq == pytest.approx(where, abs=1)
+
+
+@pytest.mark.parametrize("low, high, worst_ghz", [(0.15, 0.1, 0.1), (0.1, 0.15, 10.0)])
+def test_k_min_and_delta_max_at_either_edge(tmp_path, s2p_file, network_s, low, high, worst_ghz):
+    # S12 of 0.25 just outside the span gives a lower K and a higher |Delta| than either edge.
+    freq = np.linspace(0.09e9, 10.01e9, 993)
+    s12 = np.full(len(freq), 0.02)
+    s12[[0, -1]] = 0.25
+    s12[[1, -2]] = low, high
+    path = s2p_file(tmp_path / "edges.s2p", freq, network_s(len(freq), 0.3, 3.0, s12, 0.5))
+    network = common.read_touchstone(path)
+
+    k_hand, delta_hand = rollett(0.3, 3.0, 0.15, 0.5)
+    k, k_freq = stability.k_min(network)
+    delta, delta_freq = stability.delta_max(network)
+    assert k == pytest.approx(k_hand, abs=1e-6)
+    assert k_freq == pytest.approx(worst_ghz * 1e9, abs=1)
+    assert delta == pytest.approx(delta_hand, abs=1e-6)
+    assert delta_freq == pytest.approx(worst_ghz * 1e9, abs=1)
 
 
 def test_stability_span_must_be_covered(tmp_path, s2p_file, network_s):
@@ -113,7 +138,6 @@ def test_narrow_dip_needs_the_fine_grid(tmp_path, s2p_file, network_s, cli):
     k_hand, _ = rollett(0.5, 3.0, dip_s12(np.array(DIP))[()], 0.5)
     assert k < 1
     assert k == pytest.approx(k_hand, abs=1e-6)
-    assert k_hand == pytest.approx(0.5, abs=0.01)
     assert k_freq == pytest.approx(DIP, abs=1)
 
     result = cli("rfmeas.sparams", tmp_path / "coarse.s2p", "--fine", tmp_path / "fine.s2p")

@@ -19,6 +19,14 @@ def amplifier(pin_dbm, gain=10.0, iip3_dbm=-5.0):
     return a1 * v - a3 * v**3
 
 
+def lopsided(pin_dbm, im3_slope=3.0):
+    """Output of 10 dB gain at f1 and 8 dB at f2, with the lower IM3 product 6 dB above the upper."""
+    lower_im3 = -100.0 + im3_slope * (pin_dbm + 40.0)
+    powers = {F1: pin_dbm + 10.0, F2: pin_dbm + 8.0, 2 * F1 - F2: lower_im3, 2 * F2 - F1: lower_im3 - 6.0}
+    return sum(np.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10)) * np.cos(2 * np.pi * f * TIME)
+               for f, dbm in powers.items())
+
+
 def test_tone_power_known():
     voltage = 1.0 * np.cos(2 * np.pi * F1 * TIME)
     assert tone_dbm(TIME, voltage, F1) == pytest.approx(10 * np.log10(1 / 100 / 1e-3), abs=1e-6)
@@ -36,6 +44,21 @@ def test_iip3_of_cubic_amplifier():
 def test_level_order_does_not_matter():
     records = [(pin, TIME, amplifier(pin, iip3_dbm=-12.0)) for pin in (-30.0, -45.0)]
     assert analyse(records, F1, F2)["iip3_dbm"] == pytest.approx(-12.0, abs=0.05)
+
+
+def test_iip3_takes_the_worse_side():
+    # -40 dBm in gives -32 dBm on f2 and -100 dBm at 2 f1 - f2, so IIP3 = -40 + (-32 + 100) / 2
+    records = [(pin, TIME, lopsided(pin)) for pin in (-40.0, -30.0)]
+    figures = analyse(records, F1, F2)
+    assert figures["iip3_dbm"] == pytest.approx(-6.0, abs=0.05)
+    assert figures["gain_two_tone_db"] == pytest.approx(8.0, abs=0.05)
+
+
+@pytest.mark.parametrize("im3_slope", [2.0, 4.0])
+def test_im3_slope_away_from_three_fails(im3_slope):
+    records = [(pin, TIME, lopsided(pin, im3_slope)) for pin in (-40.0, -30.0)]
+    with pytest.raises(MeasurementError, match="IM3"):
+        analyse(records, F1, F2)
 
 
 def test_compressed_levels_fail_the_slope():
