@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 BENCHES := sp_high sp_low noise_high gain_1g6 ibody power startup iip3 bias_ratio
 CONFIGS := signoff/lna.toml signoff/lna_core.toml
 
-.PHONY: all venv tables results pytest signoff test mismatch vpw-sweep clean
+.PHONY: all venv tables results pytest signoff test mismatch vpw-sweep crossings clean
 
 all: results
 
@@ -48,6 +48,11 @@ mismatch: venv
 
 vpw-sweep: venv
 	signoff sim signoff/lna.toml vpw_sweep --corner ff_1v1_70c
+
+# The crossings are kept out of test because they are run once by hand before the corners close.
+# SIGNOFF_FLAGS="-j 3" holds the run to three simulations at a time on a shared machine.
+crossings: venv
+	signoff run $(SIGNOFF_FLAGS) signoff/crossings.toml
 
 clean:
 	rm -rf build
