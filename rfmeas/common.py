@@ -1,7 +1,9 @@
 """Readers of ngspice output, grid checks and band picks shared by the rfmeas measurements."""
 
 import math
+import re
 import sys
+import tempfile
 import warnings
 from pathlib import Path
 
@@ -138,7 +140,7 @@ def _parse_options(fields, path, number):
     units = [UNITS[word] for word in words if word in UNITS]
     if len(units) > 1 or len({word for word in words if word in FORMATS}) > 1:
         raise MeasurementError(f"{path}:{number}: garbled option line")
-    return units[0] if units else 1e9
+    return units[0] if units else None
 
 
 def _scan_touchstone(path):
@@ -146,6 +148,7 @@ def _scan_touchstone(path):
     text = read_text(path)
 
     unit = None
+    unit_given = False
     freq = []
     for number, line in enumerate(text.splitlines(), start=1):
         body = line.split("!", 1)[0].strip()
@@ -155,6 +158,8 @@ def _scan_touchstone(path):
             if unit is not None:
                 raise MeasurementError(f"{path}:{number}: second option line")
             unit = _parse_options(body[1:].split(), path, number)
+            unit_given = unit is not None
+            unit = unit or 1e9
             continue
         if unit is None:
             raise MeasurementError(f"{path}:{number}: data before the option line")
@@ -168,7 +173,7 @@ def _scan_touchstone(path):
         raise MeasurementError(f"{path}: no data")
     freq = np.array(freq)
     check_grid(freq, what=str(path))
-    return freq
+    return freq, unit_given
 
 
 def read_touchstone(path):
@@ -178,10 +183,16 @@ def read_touchstone(path):
         raise MeasurementError(f"{path}: no such file")
     if path.suffix.lower() != ".s2p":
         raise MeasurementError(f"{path}: not a two-port file (.s2p)")
-    freq = _scan_touchstone(path)
+    freq, unit_given = _scan_touchstone(path)
 
-    with warnings.catch_warnings():
+    # scikit-rf reads the option line by position and refuses one without a unit, so such a
+    # file is handed over with the Touchstone default (GHz) written out
+    with warnings.catch_warnings(), tempfile.TemporaryDirectory() as folder:
         warnings.simplefilter("ignore")
+        if not unit_given:
+            text = re.sub(r"^(\s*)#", r"\1# GHz", path.read_text(), count=1, flags=re.M)
+            path = Path(folder) / path.name
+            path.write_text(text)
         network = skrf.Network(str(path))
     if network.nports != 2:
         raise MeasurementError(f"{path}: {network.nports}-port data")

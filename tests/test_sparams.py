@@ -250,12 +250,10 @@ def test_cli_prints_every_figure(tmp_path, s2p_file, network_s, cli):
 # option line
 
 def test_option_line_without_unit_means_ghz():
-    freq = common._scan_touchstone(CASES / "no_unit.s2p")
+    freq, _ = common._scan_touchstone(CASES / "no_unit.s2p")
     assert freq == pytest.approx([0.1e9, 1.6e9, 3.1e9], abs=1)
 
 
-@pytest.mark.xfail(raises=ValueError, strict=True,
-                   reason="scikit-rf takes the first option as the unit and rejects a line without one")
 def test_network_without_unit_reads_as_ghz():
     network = common.read_touchstone(CASES / "no_unit.s2p")
     assert network.f == pytest.approx([0.1e9, 1.6e9, 3.1e9], abs=1)
