@@ -3,6 +3,7 @@
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
 
 BENCHES := sp_high sp_low noise_high gain_1g6 ibody power startup iip3 bias_ratio
 CONFIGS := signoff/lna.toml signoff/lna_core.toml
@@ -11,13 +12,14 @@ CONFIGS := signoff/lna.toml signoff/lna_core.toml
 
 all: results
 
-$(PYTHON): pyproject.toml
+# The venv's python is a link to the system interpreter, so a stamp file marks the install.
+$(STAMP): pyproject.toml
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e ".[test]"
-	touch $(PYTHON)
+	touch $(STAMP)
 
-venv: $(PYTHON)
+venv: $(STAMP)
 
 tables: venv
 	$(PYTHON) -m rfmeas.gmid build --out build/gmid --jobs 2
@@ -52,7 +54,7 @@ vpw-sweep: venv
 # The crossings are kept out of test because they are run once by hand before the corners close.
 # SIGNOFF_FLAGS="-j 3" holds the run to three simulations at a time on a shared machine.
 crossings: venv
-	signoff run $(SIGNOFF_FLAGS) signoff/crossings.toml
+	signoff run $(SIGNOFF_FLAGS) benches/crossings.toml
 
 clean:
 	rm -rf build

@@ -14,7 +14,7 @@ vsrc src 0 dc 0 ac 1
 rsrc src rfin 50
 rload rfout 0 50
 
-xdut rfin rfout mode ibias vpw pw vdd 0 lna
+xdut rfin rfout mode ibias vpw pw vdd 0 0 0 lna
 
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ vtone2 mid 0 dc 0 sin(0 1m 1.61e9)
 rsrc src rfin 50
 rload rfout 0 50
 
-xdut rfin rfout mode ibias vpw pw vdd 0 lna
+xdut rfin rfout mode ibias vpw pw vdd 0 0 0 lna
 
 .control
 set num_threads=1
@@ -27,7 +27,7 @@ foreach level -55 -45
   alter @vtone1[sin] = [ 0 $&amplitude 1.59e9 ]
   alter @vtone2[sin] = [ 0 $&amplitude 1.61e9 ]
 
-  * the bias starts from its operating point; 100 ns is ten periods of the 10 MHz grid
+  * the bias starts from its operating point; the 100 ns window is one period of the 10 MHz grid
   tran 5p 200n 100n 5p
   linearize v(rfout)
   wrdata tone_$level v(rfout)

@@ -13,7 +13,7 @@ vbody vpw pw 0
 rsrc rfin 0 50
 rload rfout 0 50
 
-xdut rfin rfout mode ibias vpw pw vdd 0 lna
+xdut rfin rfout mode ibias vpw pw vdd 0 0 0 lna
 
 .control
 set num_threads=1

@@ -13,7 +13,7 @@ vbody vpw pw 0
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 v2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-xdut rfin rfout mode ibias vpw pw vdd 0 lna
+xdut rfin rfout mode ibias vpw pw vdd 0 0 0 lna
 
 .control
 set num_threads=1

@@ -14,20 +14,21 @@ vsrc src 0 dc 0 sin(0 3.557m 1.6e9 0.5u)
 rsrc src rfin 50
 rload rfout 0 50
 
-xdut rfin rfout mode ibias vpw pw vdd 0 lna
+xdut rfin rfout mode ibias vpw pw vdd 0 0 0 lna
 
 .control
 set num_threads=1
 save v(rfout) v(src) v(vpw)
-tran 20p 2u 0 20p
+tran 20p 2.4u 0 20p
 
-* windows of exactly 320 tone periods
+* windows of exactly 320 tone periods; the low-power one starts 1 us after the mode pin falls,
+* when the stage currents have settled at every corner
 meas tran out_high rms v(rfout) from=1u to=1.2u
 meas tran src_high rms v(src) from=1u to=1.2u
-meas tran out_low rms v(rfout) from=1.8u to=2u
-meas tran src_low rms v(src) from=1.8u to=2u
+meas tran out_low rms v(rfout) from=2.2u to=2.4u
+meas tran src_low rms v(src) from=2.2u to=2.4u
 meas tran vpw_high avg v(vpw) from=1u to=1.2u
-meas tran vpw_low avg v(vpw) from=1.8u to=2u
+meas tran vpw_low avg v(vpw) from=2.2u to=2.4u
 
 let gain_high_db = db(2*out_high/src_high)
 let gain_low_db = db(2*out_low/src_low)

@@ -32,27 +32,27 @@ xccomp comp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * The drain junction of this off pfet holds ibias to one diode above vdd, so start-up stays short.
 xmclamp ibias vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output legs, 5 um fingers at 0.52 uA each (tt)
-* Each sigma below is the device's own, from 40 tt_mm samples at its tt operating point.
+* output legs, 5 um fingers at about 0.5 uA each (tt)
+* Every leg is wider than 300 um, so its own current sigma stays near 1% or below.
 * For an even nf, ad = 0.725 nf, as = 0.725 nf + 1.45, pd = 5.29 nf, ps = 5.29 nf + 10.58.
 * For an odd nf, ad = as = 0.725 (nf + 1) and pd = ps = 5.29 (nf + 1).
-* i1 70 uA base, 0.76% sigma
-xmi1 i1 pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=685 nf=137 ad=100.05 as=100.05 pd=730.02 ps=730.02
-* i1 +60 uA in high gain, about 0.8% sigma (area-scaled from a 1.15% leg of half the width)
-xmi1_mode i1 pgate_mode vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=650 nf=130 ad=94.25 as=95.7 pd=687.7 ps=698.28
-* i2 40 uA base, about 1.2% sigma (area-scaled from 1.00% at 550 um)
-xmi2 i2 pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=365 nf=73 ad=53.65 as=53.65 pd=391.46 ps=391.46
-* i2 +35 uA in high gain, about 1.1% sigma (area-scaled from 0.79% at 660 um)
-xmi2_mode i2 pgate_mode vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=355 nf=71 ad=52.2 as=52.2 pd=380.88 ps=380.88
-* i3 60 uA base, about 1.0% sigma (area-scaled from 0.84% at 740 um)
-xmi3 i3 pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=555 nf=111 ad=81.2 as=81.2 pd=592.48 ps=592.48
-* i3 +65 uA in high gain, about 0.7% sigma (area-scaled from 0.56% at 970 um)
-xmi3_mode i3 pgate_mode vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=665 nf=133 ad=97.15 as=97.15 pd=708.86 ps=708.86
+* i1 110 uA base. M1 keeps most of its current in low power, so its match hardly moves.
+xmi1 i1 pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=1075 nf=215 ad=156.6 as=156.6 pd=1143 ps=1143
+* i1 +30 uA in high gain
+xmi1_mode i1 pgate_mode vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=325 nf=65 ad=47.85 as=47.85 pd=349.1 ps=349.1
+* i2 40 uA base
+xmi2 i2 pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=365 nf=73 ad=53.65 as=53.65 pd=391.5 ps=391.5
+* i2 +40 uA in high gain
+xmi2_mode i2 pgate_mode vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=405 nf=81 ad=59.45 as=59.45 pd=433.8 ps=433.8
+* i3 70 uA base
+xmi3 i3 pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=655 nf=131 ad=95.7 as=95.7 pd=698.3 ps=698.3
+* i3 +105 uA in high gain, for M3's linearity into 50 ohm
+xmi3_mode i3 pgate_mode vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=1075 nf=215 ad=156.6 as=156.6 pd=1143 ps=1143
 * body-bias generator 40 uA, 1.10% sigma
 xmi_bb i_bb pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=340 nf=68 ad=49.3 as=50.75 pd=359.72 ps=370.3
 
 * mode leg gate switch
-* sized to settle the mode leg gates (300 um2) within 0.12 us; at ff_1v1_70c pgate sits at 0.54 V,
+* sized to settle the mode leg gates (330 um2) within 0.12 us; at ff_1v1_70c pgate sits at 0.54 V,
 * where both halves are weak
 xswitchn pgate mode pgate_mode vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xswitchp pgate mode_b pgate_mode vdd sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
