@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 BENCHES := sp_high sp_low noise_high gain_1g6 ibody power startup iip3 bias_ratio
 CONFIGS := signoff/lna.toml signoff/lna_core.toml
 
-.PHONY: all venv tables results pytest signoff test mismatch vpw-sweep clean
+.PHONY: all venv tables layout results pytest signoff test mismatch vpw-sweep clean
 
 all: results
 
@@ -21,6 +21,12 @@ venv: $(PYTHON)
 
 tables: venv
 	$(PYTHON) -m rfmeas.gmid build --out build/gmid --jobs 2
+
+# the drawn blocks, cells bias_bank and bbgen for now
+layout: build/gds/lna_core.gds
+
+build/gds/lna_core.gds: layout/lna_core.py layout/devices.py | $(PYTHON)
+	$(PYTHON) layout/lna_core.py $@
 
 # every bench at typical, the table of results and the datasheet plots
 results: tables
