@@ -23,6 +23,8 @@ xrlower3 lower2 vss vss sky130_fd_pr__res_high_po w=0.69 l=8.8
 * Source and drain junctions together (71 um2, 518 um) about match the RF and replica source
 * junctions on pw (78 um2, 575 um), so current forced into vpw beyond the divider splits about
 * evenly. With all of ib (40 uA) forced into vpw at ff_1v1_70c the wells carry 3.8 uA.
-xrclamp vpw clamp vss sky130_fd_pr__res_high_po w=0.69 l=2
+* The clamp hangs on pw, not vpw, so that its junction current passes the same vpw to pw link as
+* the wells' and the body current read there is the total.
+xrclamp pw clamp vss sky130_fd_pr__res_high_po w=0.69 l=2
 xmclamp vss vss vss clamp sky130_fd_pr__nfet_01v8 L=0.18 W=240 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5
 .ends bbgen

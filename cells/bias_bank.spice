@@ -37,17 +37,15 @@ xmclamp ibias vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58
 * For an even nf, ad = 0.725 nf, as = 0.725 nf + 1.45, pd = 5.29 nf, ps = 5.29 nf + 10.58.
 * For an odd nf, ad = as = 0.725 (nf + 1) and pd = ps = 5.29 (nf + 1).
 * i1 70 uA base, 0.76% sigma
-xmi1 i1 pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=685 nf=137 ad=100.05 as=100.05 pd=730.02 ps=730.02
-* i1 +60 uA in high gain, about 0.8% sigma (area-scaled from a 1.15% leg of half the width)
-xmi1_mode i1 pgate_mode vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=650 nf=130 ad=94.25 as=95.7 pd=687.7 ps=698.28
+xmi1 i1 pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=980 nf=196 ad=142.1 as=143.5 pd=1037 ps=1047
 * i2 40 uA base, about 1.2% sigma (area-scaled from 1.00% at 550 um)
-xmi2 i2 pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=365 nf=73 ad=53.65 as=53.65 pd=391.46 ps=391.46
+xmi2 i2 pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=450 nf=90 ad=65.25 as=66.7 pd=476.1 ps=486.7
 * i2 +35 uA in high gain, about 1.1% sigma (area-scaled from 0.79% at 660 um)
-xmi2_mode i2 pgate_mode vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=355 nf=71 ad=52.2 as=52.2 pd=380.88 ps=380.88
+xmi2_mode i2 pgate_mode vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=320 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1
 * i3 60 uA base, about 1.0% sigma (area-scaled from 0.84% at 740 um)
-xmi3 i3 pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=555 nf=111 ad=81.2 as=81.2 pd=592.48 ps=592.48
+xmi3 i3 pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=830 nf=166 ad=120.3 as=121.8 pd=878.1 ps=888.7
 * i3 +65 uA in high gain, about 0.7% sigma (area-scaled from 0.56% at 970 um)
-xmi3_mode i3 pgate_mode vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=665 nf=133 ad=97.15 as=97.15 pd=708.86 ps=708.86
+xmi3_mode i3 pgate_mode vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=920 nf=184 ad=133.4 as=134.8 pd=973.4 ps=983.9
 * body-bias generator 40 uA, 1.10% sigma
 xmi_bb i_bb pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=340 nf=68 ad=49.3 as=50.75 pd=359.72 ps=370.3
 
