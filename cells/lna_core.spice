@@ -22,14 +22,4 @@ xrf2 vdd vd2 vss sky130_fd_pr__res_high_po w=20 l=0.6
 xcf2 vd2 vss2 sky130_fd_pr__cap_mim_m3_1 w=74.48 l=74.48
 xrf3 vdd vd3 vss sky130_fd_pr__res_high_po w=20 l=4.85
 xcf3 vd3 vss sky130_fd_pr__cap_mim_m3_1 w=72.25 l=72.25
-cws1 s1 vssin 30f
-cwm1 dm1 vssin 30f
-cwm2 dm2 vss2 30f
-cwm3 dm3 vss 30f
-cwg2 lg_b vss2 15f
-cwg3 lb_b vss 15f
-cwi1 i1 vss 10f
-cwi2 i2 vss 10f
-cwi3 i3 vss 10f
-cwpw pw vss 20f
 .ends lna_core
