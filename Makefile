@@ -22,11 +22,14 @@ venv: $(PYTHON)
 tables: venv
 	$(PYTHON) -m rfmeas.gmid build --out build/gmid --jobs 2
 
-# the drawn blocks, cells bias_bank and bbgen for now
+# the drawn core, sized from the netlists in cells/, and its picture (make doc/lna_core_layout.png)
 layout: build/gds/lna_core.gds
 
-build/gds/lna_core.gds: layout/lna_core.py layout/devices.py | $(PYTHON)
+build/gds/lna_core.gds: layout/lna_core.py layout/devices.py $(wildcard cells/*.spice) | $(PYTHON)
 	$(PYTHON) layout/lna_core.py $@
+
+doc/lna_core_layout.png: build/gds/lna_core.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@
 
 # every bench at typical, the table of results and the datasheet plots
 results: tables

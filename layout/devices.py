@@ -13,7 +13,7 @@ LAYERS = {
     "res": (66, 13), "rpm": (86, 20), "licon": (66, 44), "li1": (67, 20),
     "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "capm": (89, 44),
+    "capm": (89, 44), "lvtn": (125, 44),
 }
 LABEL_PURPOSE = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
@@ -83,8 +83,8 @@ def tap_ring(cell, kind, x0, y0, x1, y1, width=0.4):
     """Four tap strips whose outer edge is the box."""
     tap_strip(cell, kind, x0, y0, x1, y0 + width)
     tap_strip(cell, kind, x0, y1 - width, x1, y1)
-    tap_strip(cell, kind, x0, y0 + width / 2, x0 + width, y1 - width / 2)
-    tap_strip(cell, kind, x1 - width, y0 + width / 2, x1, y1 - width / 2)
+    tap_strip(cell, kind, x0, y0 + width, x0 + width, y1 - width)
+    tap_strip(cell, kind, x1 - width, y0 + width, x1, y1 - width)
 
 
 def deep_nwell(cell, x0, y0, x1, y1, dividers=()):
@@ -107,6 +107,7 @@ def deep_nwell(cell, x0, y0, x1, y1, dividers=()):
 # MOS rows
 
 STRIP = 0.30     # contacted source/drain strip between two gates
+LVT_STRIP = 0.43 # strip between a low-Vt gate and a standard one (lvtn.3a, lvtn.3b)
 BUS = 0.30       # met2 bus width
 BUS_PITCH = 0.50
 COLUMN = 0.26    # met1 column over a strip or a gate
@@ -114,11 +115,31 @@ COLUMN = 0.26    # met1 column over a strip or a gate
 
 @dataclass
 class Segment:
-    """One diffusion: strips[i] and strips[i + 1] are the two sides of the finger with gate gates[i]."""
+    """One diffusion: strips[i] and strips[i + 1] are the two sides of the finger with gate gates[i].
+
+    l is one gate length or a list of them, one a gate; the gates numbered in lvt are low-Vt.
+    """
     w: float
-    l: float
+    l: object
     strips: list
     gates: list
+    lvt: tuple = ()
+
+    def lengths(self):
+        return list(self.l) if isinstance(self.l, (list, tuple)) else [self.l] * len(self.gates)
+
+    def plan(self):
+        """Strip centres and gate left edges from the segment's left end, and its length."""
+        strips, gates, x = [STRIP / 2], [], 0.0
+        for k, length in enumerate(self.lengths()):
+            mixed = 0 < k and (k in self.lvt) != (k - 1 in self.lvt)
+            x += LVT_STRIP if mixed else STRIP
+            if k:
+                strips.append(x - (LVT_STRIP if mixed else STRIP) / 2)
+            gates.append(x)
+            x += length
+        strips.append(x + STRIP / 2)
+        return strips, gates, x + STRIP
 
 
 @dataclass
@@ -128,44 +149,57 @@ class Row:
     height: float         # bottom rail centre (y = 0) to top rail centre
     buses: dict = field(default_factory=dict)   # net: [y, ...] of its met2 buses
     diffusion: tuple = (0.0, 0.0)                # bottom and top of the widest diffusion
+    bus_width: dict = field(default_factory=dict)
 
 
-def mos_row(name, kind, segments, bottom=(), top=(), rail=None):
+def mos_row(name, kind, segments, bottom=(), top=(), rail=None, wide=None):
     """Segments side by side, sources and drains to met2 buses below, gates to buses above.
 
     kind is "n" or "p". A strip or gate on the rail net runs to the tap rail that the caller
     draws at y = 0 or y = height. Buses span the diffusion from x = 0; callers extend them.
+    wide gives some buses a width of their own; the lowest bus, if wide, gets met1 under its met2.
     """
     cell = gdstk.Cell(name)
     implant = "nsdm" if kind == "n" else "psdm"
     high = max(segment.w for segment in segments)
+    wide = wide or {}
+    width_of = {net: wide.get(net, BUS) for net in [*bottom, *top]}
 
     # vertical plan, with the diffusion top at y = 0 until the row moves onto its bottom rail
     level_licon = (0.27, 0.81)
-    bottom_bus = {net: -high - 0.35 - BUS - BUS_PITCH * k for k, net in enumerate(bottom)}
-    top_bus = {net: 1.40 + BUS_PITCH * k for k, net in enumerate(top)}
+    bottom_bus, y = {}, -high - 0.35
+    for net in bottom:
+        y -= width_of[net]
+        bottom_bus[net] = y
+        y -= BUS_PITCH - BUS
+    top_bus, y = {}, 1.40
+    for net in top:
+        top_bus[net] = y
+        y += width_of[net] + BUS_PITCH - BUS
     rail_low = min(bottom_bus.values(), default=-high - 0.35) - 0.55
-    rail_high = max(top_bus.values(), default=1.08) + BUS + 0.55
-    width = sum(len(s.gates) * (s.l + STRIP) + STRIP for s in segments) + 0.4 * (len(segments) - 1)
+    rail_high = max((y + width_of[net] for net, y in top_bus.items()), default=1.38) + 0.55
+    plans = [segment.plan() for segment in segments]
+    width = sum(plan[2] for plan in plans) + 0.4 * (len(segments) - 1)
 
     def column(x, y_from, net, buses, up):
         if net == rail:
             end = rail_high if up else rail_low
         elif net in buses:
-            end = buses[net] + (BUS + 0.03 if up else -0.03)
-            rect(cell, "via1", x - 0.075, buses[net] + 0.075, x + 0.075, buses[net] + 0.225)
+            low, high_edge = buses[net], buses[net] + width_of[net]
+            end = high_edge + 0.03 if up else low - 0.03
+            reach = high_edge - 0.075 if width_of[net] > BUS else low + 0.225
+            cuts(cell, "via1", x - 0.075, low + 0.075, x + 0.075, reach, 0.15, 0.17)
         else:
             raise ValueError(f"{name}: no bus for {net}")
         rect(cell, "met1", x - COLUMN / 2, y_from, x + COLUMN / 2, end)
 
     x = 0.0
-    for segment in segments:
-        w, l, pitch = segment.w, segment.l, segment.l + STRIP
-        x_end = x + len(segment.gates) * pitch + STRIP
-        rect(cell, "diff", x, -w, x_end, 0)
+    for segment, (strip_x, gate_x, span) in zip(segments, plans):
+        w, lengths = segment.w, segment.lengths()
+        rect(cell, "diff", x, -w, x + span, 0)
 
         for k, net in enumerate(segment.strips):
-            cx = x + k * pitch + STRIP / 2
+            cx = x + strip_x[k]
             rect(cell, "li1", cx - 0.085, -w, cx + 0.085, 0)
             cuts(cell, "licon", cx - 0.085, -w + 0.08, cx + 0.085, -0.08, 0.17, 0.17)
             cuts(cell, "mcon", cx - 0.085, -w, cx + 0.085, -0.06, 0.17, 0.19)
@@ -174,7 +208,8 @@ def mos_row(name, kind, segments, bottom=(), top=(), rail=None):
         # Gate contacts alternate between two heights, since 0.27 um poly pads at a 0.45 um
         # pitch would break the 0.21 um poly spacing.
         for k, net in enumerate(segment.gates):
-            fx = x + STRIP + k * pitch + l / 2
+            l = lengths[k]
+            fx = x + gate_x[k] + l / 2
             ly = level_licon[k % 2]
             half = max(l / 2, 0.135)
             rect(cell, "poly", fx - l / 2, -w - 0.13, fx + l / 2, ly + 0.25)
@@ -188,15 +223,24 @@ def mos_row(name, kind, segments, bottom=(), top=(), rail=None):
         k = 0
         for _net, run in itertools.groupby(segment.gates):
             count = len(list(run))
-            first = x + STRIP + k * pitch + l / 2
             if count > 1:
-                half = max(l / 2, 0.135)
-                rect(cell, "poly", first - half, 1.27, first + (count - 1) * pitch + half, 1.47)
-                for finger in range(count):
-                    fx = first + finger * pitch
-                    rect(cell, "poly", fx - l / 2, 0.5, fx + l / 2, 1.27)
+                centres = [x + gate_x[j] + lengths[j] / 2 for j in range(k, k + count)]
+                ends = (max(lengths[k] / 2, 0.135), max(lengths[k + count - 1] / 2, 0.135))
+                rect(cell, "poly", centres[0] - ends[0], 1.27, centres[-1] + ends[1], 1.47)
+                for j, fx in zip(range(k, k + count), centres):
+                    rect(cell, "poly", fx - lengths[j] / 2, 0.5, fx + lengths[j] / 2, 1.27)
             k += count
-        x = x_end + 0.4
+
+        # lvtn over each run of low-Vt gates, edged halfway across the wide strips beside it
+        for low, run in itertools.groupby(range(len(lengths)), key=lambda j: j in segment.lvt):
+            run = list(run)
+            if low:
+                first, last = run[0], run[-1]
+                end = gate_x[last] + lengths[last]
+                left = x + (gate_x[first] - LVT_STRIP / 2 if first else -0.2)
+                right = x + (end + LVT_STRIP / 2 if last + 1 < len(lengths) else span + 0.2)
+                rect(cell, "lvtn", left, -w - 0.2, right, 0.2)
+        x += span + 0.4
 
     # one implant over the whole row, since gaps between segments would break nsdm.1 and psdm.1
     rect(cell, implant, -0.125, -high - 0.125, width + 0.125, 0.125)
@@ -204,13 +248,16 @@ def mos_row(name, kind, segments, bottom=(), top=(), rail=None):
     buses = {}
     for table in (bottom_bus, top_bus):
         for net, y in table.items():
-            rect(cell, "met2", -0.1, y, width + 0.1, y + BUS)
-            buses.setdefault(net, []).append(y + BUS / 2 - rail_low)
+            rect(cell, "met2", -0.1, y, width + 0.1, y + width_of[net])
+            buses.setdefault(net, []).append(y + width_of[net] / 2 - rail_low)
+    if bottom and width_of[bottom[-1]] > BUS:
+        y = bottom_bus[bottom[-1]]
+        rect(cell, "met1", -0.1, y, width + 0.1, y + width_of[bottom[-1]])
 
     moved = gdstk.Cell(name)
     moved.add(gdstk.Reference(cell, (0, -rail_low)))
     moved.flatten()
-    return Row(moved, width, rail_high - rail_low, buses, (-high - rail_low, -rail_low))
+    return Row(moved, width, rail_high - rail_low, buses, (-high - rail_low, -rail_low), width_of)
 
 
 def stack_rows(cell, rows, kind, x, y, left, right):
@@ -270,12 +317,20 @@ class Trunks:
         self.low, self.high = math.inf, -math.inf
 
     def join(self, net, x, y, via1=False):
-        """met2 from the trunk rightwards to x at height y, and via1 down at x if asked."""
-        tx = self.x[net]
-        rect(self.cell, "met2", tx - 0.25, y - BUS / 2, x + 0.25 if via1 else x, y + BUS / 2)
+        """met2 from the trunk to x at height y, and via1 down at x if asked."""
+        tx, reach = self.x[net], 0.25 if via1 else 0.0
+        ends = (tx - 0.25, x + reach) if x >= tx else (x - reach, tx + 0.25)
+        rect(self.cell, "met2", ends[0], y - BUS / 2, ends[1], y + BUS / 2)
         rect(self.cell, "via2", tx - 0.1, y - 0.1, tx + 0.1, y + 0.1)
         if via1:
             rect(self.cell, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        self.low, self.high = min(self.low, y), max(self.high, y)
+
+    def lift(self, net, x, y):
+        """met4 from the trunk to x at height y, 0.5 um wide."""
+        tx = self.x[net]
+        rect(self.cell, "met4", min(tx, x) - 0.25, y - 0.25, max(tx, x) + 0.25, y + 0.25)
+        rect(self.cell, "via3", tx - 0.1, y - 0.1, tx + 0.1, y + 0.1)
         self.low, self.high = min(self.low, y), max(self.high, y)
 
     def draw(self, ports=()):
@@ -313,7 +368,7 @@ def common_source_units(source, devices):
     return [kinds[kind] for kind in interleave(counts)], halves
 
 
-def mos_array(name, kind, w, l, source, devices, rows, bottom, top, rail, dummies=2):
+def mos_array(name, kind, w, l, source, devices, rows, bottom, top, rail, dummies=2, wide=None):
     """Common-source devices interdigitated over several rows, with dummy fingers at the row ends.
 
     Every other row runs backwards, which brings each device's centroid to within about 0.6 um
@@ -338,8 +393,27 @@ def mos_array(name, kind, w, l, source, devices, rows, bottom, top, rail, dummie
                         Segment(w, l, [source] * (dummies + 1), [source] * dummies)]
         else:
             segments = [Segment(w, l, strips + [source] * dummies, gates + [source] * dummies)]
-        result.append(mos_row(f"{name}_row{r}", kind, segments, bottom, top, rail))
+        result.append(mos_row(f"{name}_row{r}", kind, segments, bottom, top, rail, wide))
     return result
+
+
+def cascode_row(name, w, source, units, lengths, bottom, top, rail, wide=None, dummies=2):
+    """Cascoded nfet units on one diffusion, with dummy fingers at both ends.
+
+    A unit (gate, middle, cascode, drain) reads source | gate | middle | cascode | drain | cascode |
+    middle | gate | source, with lengths (gate, cascode) and low-Vt cascode gates. The middle
+    strips are contacted and bussed, because LVS merges only fingers that share all their nets.
+    """
+    strips, gates, length = [source] * (dummies + 1), [source] * dummies, [lengths[0]] * dummies
+    for gate, middle, cascode, drain in units:
+        strips += [middle, drain, middle, source]
+        gates += [gate, cascode, cascode, gate]
+        length += [lengths[0], lengths[1], lengths[1], lengths[0]]
+    strips += [source] * dummies
+    gates += [source] * dummies
+    length += [lengths[0]] * dummies
+    lvt = tuple(dummies + 4 * k + j for k in range(len(units)) for j in (1, 2))
+    return mos_row(name, "n", [Segment(w, length, strips, gates, lvt)], bottom, top, rail, wide)
 
 
 # passive devices
@@ -357,14 +431,21 @@ def res_high_po(name, w, l):
     rect(cell, "rpm", -max(half + 0.29, 0.635), -2.28, max(half + 0.29, 0.635), l + 2.28)
     rect(cell, "psdm", -half - 0.11, -2.19, half + 0.11, l + 2.19)
     rect(cell, "npc", -half - 0.095, -2.175, half + 0.095, l + 2.175)
+    # 0.19 x 2 um contact slots 0.52 um apart, as Magic draws them on a poly resistor
+    slots = max(1, math.floor((w - 0.16 + 0.52) / 0.71 + 1e-6))
+    first = -(slots * 0.19 + (slots - 1) * 0.52) / 2
     pads = []
     for y0, y1 in ((-2.0, 0), (l, l + 2.0)):
-        rect(cell, "licon", -0.095, y0, 0.095, y1)
+        for k in range(slots):
+            rect(cell, "licon", first + 0.71 * k, y0, first + 0.71 * k + 0.19, y1)
         rect(cell, "li1", -half, y0 - 0.08, half, y1 + 0.08)
-        columns = 2 if w > 0.6 else 1
-        for c in range(columns):
-            cx = -0.18 * (columns - 1) + 0.36 * c
-            cuts(cell, "mcon", cx - 0.085, y0 + 0.01, cx + 0.085, y1 - 0.01, 0.17, 0.19)
+        if w > 1.0:
+            cuts(cell, "mcon", -half + 0.1, y0 + 0.01, half - 0.1, y1 - 0.01, 0.17, 0.19)
+        else:
+            columns = 2 if w > 0.6 else 1
+            for c in range(columns):
+                cx = -0.18 * (columns - 1) + 0.36 * c
+                cuts(cell, "mcon", cx - 0.085, y0 + 0.01, cx + 0.085, y1 - 0.01, 0.17, 0.19)
         rect(cell, "met1", -max(half - 0.05, 0.145), y0 - 0.055, max(half - 0.05, 0.145), y1 + 0.05)
         pads.append((0.0, (y0 + y1) / 2))
     return cell, pads
@@ -382,3 +463,25 @@ def cap_mim(name, w, l):
     rect(cell, "met4", 0.2, 0.2, w - 0.2, l - 0.2)
     cuts(cell, "via3", 0.3, 0.3, w - 0.3, l - 0.3, 0.2, 0.2)
     return cell
+
+
+# core wiring
+
+def wire(cell, layer, width, *points):
+    """A Manhattan path through the points, width wide, with square ends."""
+    half = width / 2
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        rect(cell, layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+
+def dot(cell, cut, x, y):
+    """One via1 or via2 at (x, y), with metal pads that enclose it by 0.1 um each way."""
+    size, lower, upper = {"via1": (0.15, "met1", "met2"), "via2": (0.2, "met2", "met3")}[cut]
+    rect(cell, cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    for layer in (lower, upper):
+        rect(cell, layer, x - size / 2 - 0.1, y - size / 2 - 0.1, x + size / 2 + 0.1, y + size / 2 + 0.1)
+
+
+def via(cell, x, y, bottom, top, size=0.6):
+    """A square via stack centred at (x, y)."""
+    via_stack(cell, x - size / 2, y - size / 2, x + size / 2, y + size / 2, bottom, top)
