@@ -397,21 +397,23 @@ def mos_array(name, kind, w, l, source, devices, rows, bottom, top, rail, dummie
     return result
 
 
-def cascode_row(name, w, source, units, lengths, bottom, top, rail, wide=None, dummies=2):
+def cascode_row(name, w, source, units, bottom, top, rail, wide=None, dummies=2):
     """Cascoded nfet units on one diffusion, with dummy fingers at both ends.
 
-    A unit (gate, middle, cascode, drain) reads source | gate | middle | cascode | drain | cascode |
-    middle | gate | source, with lengths (gate, cascode) and low-Vt cascode gates. The middle
-    strips are contacted and bussed, because LVS merges only fingers that share all their nets.
+    A unit (gate, middle, cascode, drain, (gate length, cascode length)) reads source | gate |
+    middle | cascode | drain | cascode | middle | gate | source, with low-Vt cascode gates. The
+    middle strips are contacted and bussed, because LVS merges only fingers that share all
+    their nets. The dummies take the first unit's gate length.
     """
-    strips, gates, length = [source] * (dummies + 1), [source] * dummies, [lengths[0]] * dummies
-    for gate, middle, cascode, drain in units:
+    strips, gates = [source] * (dummies + 1), [source] * dummies
+    length = [units[0][4][0]] * dummies
+    for gate, middle, cascode, drain, (gate_length, cascode_length) in units:
         strips += [middle, drain, middle, source]
         gates += [gate, cascode, cascode, gate]
-        length += [lengths[0], lengths[1], lengths[1], lengths[0]]
+        length += [gate_length, cascode_length, cascode_length, gate_length]
     strips += [source] * dummies
     gates += [source] * dummies
-    length += [lengths[0]] * dummies
+    length += [units[0][4][0]] * dummies
     lvt = tuple(dummies + 4 * k + j for k in range(len(units)) for j in (1, 2))
     return mos_row(name, "n", [Segment(w, length, strips, gates, lvt)], bottom, top, rail, wide)
 

@@ -332,13 +332,14 @@ def cs_stage(name):
         if bottom.fingers != cascode.fingers or bottom.fingers % 2 or bottom.finger != m1.finger \
                 or cascode.finger != m1.finger:
             sys.exit(f"layout: {name} draws {bottom.name} and {cascode.name} as pairs of equal fingers")
-        unit = (bottom.nets[1], bottom.nets[0], cascode.nets[1], cascode.nets[0])
+        unit = (bottom.nets[1], bottom.nets[0], cascode.nets[1], cascode.nets[0],
+                (bottom["L"], cascode["L"]))
         units.append([unit] * (bottom.fingers // 2))
 
     # the replica's units in the middle of the row
     rf, replica = units
     units = rf[:len(rf) // 2] + replica + rf[len(rf) // 2:]
-    row = cascode_row(f"{name}_row", m1.finger, "vss", units, (m1["L"], m1c["L"]),
+    row = cascode_row(f"{name}_row", m1.finger, "vss", units,
                       bottom=["d", "x", "xr", "ib", "vss"], top=["g", "vc", "ib", "vss"], rail="well",
                       wide={"d": 2.0, "vss": 2.0})
     cell, anchors = stage(netlist, [row], ["xcb", "xcc", "xcw"], ["xrb", "xrc", "xrw"],
