@@ -318,7 +318,7 @@ def cg_stage():
                      bottom=["s", "ib", "d"], top=["g", "ib", "s"], rail="well",
                      wide={"s": 3.0, "d": 1.5})
     cell, anchors = stage(netlist, rows, ["xcb", "xcw"], ["xrb", "xrw"],
-                          ["s", "g", "well", "ib", "pw", "vdd"], ["d", "s"])
+                          ["s", "g", "well", "ib", "pw", "vdd"], ["d", "s"], straps=["s"])
     for net, (x, y, width) in anchors["exits"].items():
         label(cell, net, "met2", x + 0.5, y)
     return cell, anchors
