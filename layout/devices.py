@@ -120,7 +120,7 @@ class Segment:
     l is one gate length or a list of them, one a gate; the gates numbered in lvt are low-Vt.
     """
     w: float
-    l: object
+    l: float | list
     strips: list
     gates: list
     lvt: tuple = ()
@@ -130,14 +130,12 @@ class Segment:
 
     def plan(self):
         """Strip centres and gate left edges from the segment's left end, and its length."""
-        strips, gates, x = [STRIP / 2], [], 0.0
+        strips, gates, x = [], [], 0.0
         for k, length in enumerate(self.lengths()):
-            mixed = 0 < k and (k in self.lvt) != (k - 1 in self.lvt)
-            x += LVT_STRIP if mixed else STRIP
-            if k:
-                strips.append(x - (LVT_STRIP if mixed else STRIP) / 2)
-            gates.append(x)
-            x += length
+            strip = LVT_STRIP if k and (k in self.lvt) != (k - 1 in self.lvt) else STRIP
+            strips.append(x + strip / 2)
+            gates.append(x + strip)
+            x += strip + length
         strips.append(x + STRIP / 2)
         return strips, gates, x + STRIP
 
