@@ -8,7 +8,7 @@ STAMP := $(VENV)/.installed
 BENCHES := sp_high sp_low noise_high gain_1g6 ibody power startup iip3 bias_ratio
 CONFIGS := signoff/lna.toml signoff/lna_core.toml
 
-.PHONY: all venv tables results pytest signoff test mismatch vpw-sweep crossings clean
+.PHONY: all venv tables layout results pytest signoff test mismatch vpw-sweep crossings clean
 
 all: results
 
@@ -23,6 +23,15 @@ venv: $(STAMP)
 
 tables: venv
 	$(PYTHON) -m rfmeas.gmid build --out build/gmid --jobs 2
+
+# the drawn core, sized from the netlists in cells/, and its picture (make doc/lna_core_layout.png)
+layout: build/gds/lna_core.gds
+
+build/gds/lna_core.gds: layout/lna_core.py layout/devices.py $(wildcard cells/*.spice) | $(STAMP)
+	$(PYTHON) layout/lna_core.py $@
+
+doc/lna_core_layout.png: build/gds/lna_core.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@
 
 # every bench at typical, the table of results and the datasheet plots
 results: tables
