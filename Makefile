@@ -5,8 +5,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-BENCHES := sp_high sp_low noise_high gain_1g6 ibody power startup iip3 bias_ratio
-CONFIGS := signoff/lna.toml signoff/lna_core.toml
+BENCHES := sp_high sp_low noise_high gain_1g6 ibody power startup iip3 sp_pkg_high sp_pkg_low
+CONFIGS := signoff/lna.toml signoff/lna_core.toml signoff/lna_bias.toml
 
 .PHONY: all venv tables layout results pytest signoff test mismatch vpw-sweep crossings clean
 
@@ -33,20 +33,22 @@ build/gds/lna_core.gds: layout/lna_core.py layout/devices.py $(wildcard cells/*.
 doc/lna_core_layout.png: build/gds/lna_core.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
 
-# every bench at typical, the table of results and the datasheet plots
-results: tables
+# every bench at typical on the drawn core, the table of results and the datasheet plots
+results: tables layout
 	@rm -rf build/results && mkdir -p build/results
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/lna.toml $$bench --corner tt_1v0_27c > build/results/$$bench.txt 2>&1 \
 	    || { cat build/results/$$bench.txt; exit 1; }; \
 	done
-	@$(PYTHON) benches/results.py build/results $(BENCHES)
+	@signoff sim signoff/lna_bias.toml bias_ratio --corner tt_1v0_27c > build/results/bias_ratio.txt 2>&1 \
+	  || { cat build/results/bias_ratio.txt; exit 1; }
+	@$(PYTHON) benches/results.py build/results $(BENCHES) lna_bias:bias_ratio
 	@$(PYTHON) doc/plots.py build/signoff doc
 
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-signoff: venv
+signoff: venv layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: tables pytest signoff

@@ -1,4 +1,4 @@
-* bbgen block bench: well bias, body and clamp current with the RF wells as load
+* bbgen block bench: well bias, body and clamp current with the three stages' wells as load
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/bbgen.spice
 .param vdd=1.0
@@ -11,20 +11,20 @@ iib vdd_gen ib 40u
 xgen ib vpw pw vdd_gen 0 bbgen
 vbody vpw pw 0
 
-* RF wells: M1 (source 60 mV up), M2, M3, gates at 0.7 V
-vrfgate rfgate 0 0.7
-vsource1 s1 0 0.06
-xm1 vdd_rf rfgate s1 pw sky130_fd_pr__nfet_01v8 L=0.18 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
-xm2 vdd_rf rfgate 0 pw sky130_fd_pr__nfet_01v8 L=0.18 W=160 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18
-xm3 vdd_rf rfgate 0 pw sky130_fd_pr__nfet_01v8 L=0.18 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
-
-* their replicas at the high-gain currents
-ireplica1 vdd_rf replica1 130u
-ireplica2 vdd_rf replica2 75u
-ireplica3 vdd_rf replica3 125u
-xreplica1 replica1 replica1 s1 pw sky130_fd_pr__nfet_01v8 L=0.18 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xreplica2 replica2 replica2 0 pw sky130_fd_pr__nfet_01v8 L=0.18 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xreplica3 replica3 replica3 0 pw sky130_fd_pr__nfet_01v8 L=0.18 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* the three stages as the well load, their replicas fed at the high-gain currents
+.include cells/cg_stage.spice
+.include cells/cs_stage2.spice
+.include cells/cs_stage3.spice
+ireplica1 vdd_rf replica1 140u
+ireplica2 vdd_rf replica2 80u
+ireplica3 vdd_rf replica3 175u
+xstage1 s1 d1 pw 0 replica1 0 cg_stage
+rls s1 0 34.5
+rload1 d1 vdd_rf 110
+xstage2 g2 d2 pw vdd_rf 0 replica2 0 cs_stage2
+rload2 d2 vdd_rf 60
+xstage3 g3 d3 pw vdd_rf 0 replica3 0 cs_stage3
+rload3 d3 vdd_rf 35
 
 .control
 set num_threads=1

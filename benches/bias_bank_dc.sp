@@ -11,15 +11,22 @@ iref vdd ibias 20u
 
 xbank ibias mode i1 i2 i3 i_bb vdd 0 bias_bank
 
-* replica loads, p-well held at 0.25 V; M1's replica source sits on s1, about 60 mV up
-vs1 s1 0 0.06
+* the three stages as loads, p-wells held at 0.25 V, the inductors' losses and load resistors
+* standing in for the loads at DC
+.include cells/cg_stage.spice
+.include cells/cs_stage2.spice
+.include cells/cs_stage3.spice
 vwell well 0 0.25
 vsense1 i1 replica1 0
 vsense2 i2 replica2 0
 vsense3 i3 replica3 0
-xreplica1 replica1 replica1 s1 well sky130_fd_pr__nfet_01v8 L=0.18 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xreplica2 replica2 replica2 0 well sky130_fd_pr__nfet_01v8 L=0.18 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xreplica3 replica3 replica3 0 well sky130_fd_pr__nfet_01v8 L=0.18 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xstage1 s1 d1 well 0 replica1 0 cg_stage
+rls s1 0 34.5
+rload1 d1 vdd 110
+xstage2 g2 d2 well vdd 0 replica2 0 cs_stage2
+rload2 d2 vdd 60
+xstage3 g3 d3 well vdd 0 replica3 0 cs_stage3
+rload3 d3 vdd 35
 
 * body-bias generator as the i_bb load
 vsense_bb i_bb bb 0

@@ -36,8 +36,8 @@ ratio rises there. Three attempts are recorded, each from ``signoff sim signoff/
 #. M2 and M3 at L = 0.25 um: 10.7 % at ff_1v1_0c, but NF at ss_0v9_70c rose from 5.33 to 5.61 dB,
    over the specification's 5.5 dB, so this was not kept.
 
-The second attempt stands. The row is listed in ``signoff/pending`` with its figure. A replica whose
-drain is held near the RF drain voltage would close it, and is left for the corner work.
+The second attempt stood until the supply crossings showed the same failure at every 1.1 V corner,
+slow silicon included. The section "Bias ratio over supply" below records the fix.
 
 Pfet mirror bank
 ----------------
@@ -75,6 +75,91 @@ capacitive above 3 GHz, and K is now 13.5 or more at every corner.
 A cap from M1's replica node to s1, meant to keep the replica's noise local, made K negative and
 was dropped.
 
+Stability in the package
+------------------------
+
+The first circuit was stable between ideal 50 ohm ports, but not behind bond wires. With 1 nH in
+series with vdd, 0.5 nH in the ground and 0.5 nH in each RF port (``benches/package.spice``), K
+was -0.13 at 0.94 GHz at tt_1v0_27c, and the ``kick`` bench found it oscillating before any kick,
+with 566 mV pp at rfout. One vss carried M1's gate bypass, the M2 and M3 sources and every MIM
+bottom plate, and all three loads returned to one vdd with 10 pF of decoupling, which resonates
+with 1 nH near 1.6 GHz. The attempts below were made with ``sp_pkg_high`` at tt_1v0_27c and
+ff_1v1_0c on the schematic, with the cascoded stages of the next section in place.
+
+#. The input stage on a ground pad of its own (vssin): K -3.6 at 0.82 GHz. The ground loop was
+   gone from the input, but M3's current now modulated vdd through its bond wire, and vdd reached
+   M1's load.
+#. Each load inductor on a filtered supply of its own (vd1 and vd2, 55 ohm and 10 pF, later vd3
+   too), and the second stage on a third pad (vss2): K 0.02 at 1.8 GHz (tt) and -0.71 at 2.1 GHz
+   (ff_1v1_0c), then 0.60 and 0.48 near 3.2 GHz once vd3 was filtered too. Shorting one bond wire
+   at a time showed the output stage's ground as the worst remaining path, and the out-of-band
+   gain near 3 GHz as what it fed.
+#. After the gain was reworked (below), K was 0.09 at 2.3 GHz at ff_1v1_0c, and shorting the
+   vssin bond wire alone lifted it to 1.47. The d1 shunt cap and the vd1 decoupling still returned
+   to vssin, so the first stage's load current ran through the input bond wire, which also holds
+   M1's gate. Returning both to vss2, where M2's input is referred, gave K of 2.6 at ff_1v1_0c and
+   4.3 at tt_1v0_27c.
+
+The kept circuit has three ground pads (vssin for the input loop alone, vss2 for the second stage
+and the first stage's load returns, vss for the output stage, the bias and the substrate) and an
+RC filter from vdd to each load inductor (vd1, vd2, vd3), so the vdd bond wire carries only DC.
+Rows ``k_package_high`` and ``k_package_low`` with their delta rows hold it at every corner. The
+``kick`` bench (1 mA for 100 ps into rfin, in the package, high gain) at ff_1v1_0c, the corner of
+the lowest K, gave 325 mV pp at rfout in the 20 ns after the kick and 1.6 nV pp 150 ns later, so
+the ring decays (``signoff sim signoff/lna.toml kick --corner ff_1v1_0c``, schematic).
+
+Bias ratio over supply
+----------------------
+
+The drain resistors of the first circuit made each RF drain sit a fixed I R below vdd, so the
+ratio failed at every 1.1 V crossing (13.9 % at ff_1v1_0c in low power). The attempts:
+
+#. A cascode on each stage, regular nfet_01v8 with its gate at vdd, and a matching cascode over
+   each replica: the ratio stayed within 2.3 % at the five corners, but at ss_0v9_70c the bottom
+   devices sat at VDS of 0.07 to 0.12 V, in triode. High gain fell to 13 dB and NF rose to 7.1 dB.
+#. Low-threshold cascodes (nfet_01v8_lvt, L = 0.15 um): the bottom devices got 0.15 to 0.2 V and
+   high gain was back to 19.9 dB at ss_0v9_70c, but NF there was 6.07 dB. M1's cascode alone gave
+   13 % of the output noise at 2.5 GHz through the capacitance of the node between the two.
+#. M2 and M3 keep their low-threshold cascodes. M1 is not cascoded and runs nearly the same
+   current in both modes (2.6 and 2.1 mA at tt), and its replica's drain sits a resistor drop
+   (the replica's own current in 0.6 um of res_high_po) below its gate, which centres the ratio
+   between 0.9 and 1.1 V. M1 at L = 0.25 um without that resistor was tried too, and met the ratio
+   but gave 6.1 dB of NF.
+
+The third attempt is kept. ``signoff run signoff/lna_bias.toml`` holds the row at 0.9 and 1.1 V,
+0 and 70 C, at each process corner, and reads 8.3 % at worst (ff at 1.1 V and 70 C, M1 in
+low-power mode).
+
+Noise figure, match and gain
+----------------------------
+
+The aims for this round were NF 5.0 dB or less and S11 -8.5 dB or less at the worst corner, high
+gain 15 to 20 dB at tt with at most 3 dB of ripple and no out-of-band peak above the band, low power
+10 dB or more at tt, and IIP3 -17 dBm or better. The sizes were searched with ``signoff sim`` runs of
+the schematic at tt_1v0_27c, ss_0v9_70c and ff_1v1_0c. What we found:
+
+* M1's current trades NF at ss_0v9_70c against S11 at ff_1v1_0c. At 100, 115 and 140 uA of replica
+  current NF was 6.0, 5.87 and 5.73 dB and S11 -9.4, -8.7 and -7.8 dB (first passives). A wider
+  M1 (20 x 15 um) or L = 0.15 um moved along the same line. The gm spread between the cold fast
+  corner and the hot slow one is what sets it, because the bias current is fixed.
+* The largest gain in NF came from the interstage. Lg of 15 to 16.5 nH puts its series resonance
+  with M2's gate near 2.5 GHz, where d1's own load has rolled off, and lifts M2's gate there. NF at
+  ss_0v9_70c fell from 6.02 to 5.46 dB, with S11 unchanged.
+* IIP3 stayed at -24 to -27 dBm whatever M2's or M3's current was. Probing each node with two
+  -35 dBm tones showed why: the Lb series resonance lifted 10 mV at M2's drain to 112 mV at M3's
+  gate, with IM3 at -40 dBc there and -17.5 dBc at the output. A 300 ohm gate feed for M3 in place
+  of 20 kOhm damps that resonance. IIP3 went to -20.0 dBm at 22.2 dB of gain, and 160 ohm reached
+  -17.7 dBm but cost 0.1 dB of NF.
+* De-Q'ing M2's gate (1 kOhm) or loading M2's drain more (0.8 pF) pulled the peak near 3 GHz
+  below the band's gain, but raised NF at ss_0v9_70c to 5.8 and 6.0 dB.
+
+What stands (``signoff run signoff/lna.toml``, schematic): NF 5.34 dB at ss_0v9_70c, S11 -8.45 dB
+at ff_1v1_0c, high gain 22.1 to 25.3 dB over the band at tt (3.2 dB of ripple), low power 12.3 dB
+or more at tt, IIP3 -20.6 dBm. Three attempts at each aim are above, and these remain missed: NF
+5.0 dB, S11 -8.5 dB, high gain at most 20 dB and 3 dB of ripple at tt, the out-of-band peak
+(27.8 dB at 3.17 GHz at tt) and IIP3 -17 dBm. Low power at 10 dB or more at tt is met. We kept the noise figure's margin to the specification's 5.5 dB ahead of them, because
+extraction adds capacitance at s1 and on the loads.
+
 Benches
 -------
 
@@ -84,3 +169,6 @@ Benches
   temperature from the source resistor after an operating point and sets ``dtemp`` to reach 290 K.
 * In ``iip3``, tones of -45 and -35 dBm gave an IM3 slope of 2.27, because the second stage was already
   compressing after 28 dB of gain. The levels are now -55 and -45 dBm, where the slope is 2.95.
+* The kit's pfet_01v8 returned a NaN body-resistance noise (``rbpd``) for one bias leg of 130
+  fingers at ss_0v9_70c, which made the whole ``.noise`` integral NaN. The same leg with 131
+  fingers is clean, so the leg has an odd finger count.

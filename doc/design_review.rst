@@ -3,9 +3,13 @@ Design review
 
 The plan of nailbias-lna was reviewed before design work by reviewers who had no part in it. They
 worked concrete cases through the plan by hand and reported the faults below, each with its failing
-case. A second reading of the plan added case S1. The table keeps each fault, the fix, the test or
-run that covers it, and where it stands after the first whole circuit. Figures named here come from
-the schematic at the corner given, in the CI run of ``signoff run signoff/lna.toml``.
+case (R1 to R13). A second reading of the plan added case S1. The first whole circuit was then run
+as a user would, in a package model and at the crossings of the specification's ranges, and its
+measurement package was tried against small code slips (C1 to C9). The changed plan that came of
+C1 and C2 (new ground pads, filtered supplies, cascodes) was given to one more reviewer with the
+specification alone (P1 and on). The table keeps each fault, the fix, the test or run that covers
+it, and where it stands. Figures named here come from the schematic at the corner given, in
+``signoff run`` of the configuration named, unless the row says extracted.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +28,7 @@ the schematic at the corner given, in the CI run of ``signoff run signoff/lna.to
      - Every gain is S21 between 50 ohm ports. M3 keeps more low-power current than M2. The drop
        between modes is printed by ``sp_high``.
      - ``sp_high``, ``sp_low`` at every corner
-     - fixed in part: drop 8.2 dB at 1.6 GHz (tt); high gain 24.2 dB and low power 15.7 dB at ss_0v9_70c, both above the budget, so the gain is about 7 dB over the aim
+     - fixed: low power 8.6 dB at worst (ff_1v1_70c), high gain 18.2 dB at worst (ss_0v9_70c), drop 9.9 dB at 1.6 GHz (tt)
    * - R2
      - high
      - Replicas at 1/40 gave a 7 to 12% stage current error and a gain sigma near 0.8 dB, so all
@@ -36,7 +40,7 @@ the schematic at the corner given, in the CI run of ``signoff run signoff/lna.to
      - high
      - M1's current through Ls lifts its source above a grounded replica's, and a DC-coupled rfin
        lets the port's 50 ohm carry bias current.
-     - rfin is DC-blocked on chip by an 8 pF MIM cap. M1's replica takes its source from s1.
+     - rfin is DC-blocked on chip by a MIM cap (12 pF now). M1's replica takes its source from s1.
      - ``bias_ratio``, every corner, rfin open, on 50 ohm and shorted
      - fixed: rfin open, on 50 ohm and shorted give the same ratio at every corner
    * - R4
@@ -57,10 +61,11 @@ the schematic at the corner given, in the CI run of ``signoff run signoff/lna.to
      - medium
      - A diode replica sits at VDS = VGS while its RF device sits near vdd, so channel-length
        modulation and DIBL raise the RF current by 13 to 40%.
-     - RF devices use L = 0.18 um, and a res_high_po resistor in series with each load inductor
-       brings the RF drain down towards the replica's VGS.
-     - ``bias_ratio`` (both modes, every corner), ``power`` at tt
-     - open: 8.0 % at tt, 13.9 % at ff_1v1_0c in low-power mode, listed in pending
+     - M2 and M3 are cascoded, with a matching cascode over each replica, and M1's replica drain
+       sits a resistor drop below its gate (case C2).
+     - ``bias_ratio`` in ``signoff/lna_bias.toml`` (both modes, 0.9 and 1.1 V, 0 and 70 C, every
+       process corner), ``power`` at tt
+     - fixed: 8.3 % at worst (ff at 1.1 V and 70 C)
    * - R7
      - medium
      - A p-well bias of 0.40 to 0.45 V lies beyond the VBS range of the nfet_01v8 model.
@@ -74,14 +79,14 @@ the schematic at the corner given, in the CI run of ``signoff run signoff/lna.to
      - vpw is a res_high_po fraction of a replica's VGS. The clamp is an nfet_01v8 source junction
        fed through its own resistor.
      - ``ibody`` at ff_1v1_70c, ``make vpw-sweep``
-     - fixed: 0.011 uA at ff_1v1_70c, and 2.2 uA with the wells forced to 0.45 V (``make vpw-sweep``); the clamp current is not printed by ``ibody``
+     - fixed: 0.021 uA at ff_1v1_70c, the clamp included (case C6)
    * - R9
      - medium
      - A common-gate load of 224 ohm made the 4 Rs / RL term alone 0.6 to 0.9, so NF did not close
        at 70 C.
      - The common-gate load is a large L1 with a small series resistor.
      - ``noise_high`` at every corner, largest contributions printed
-     - fixed: NF 4.38 dB (tt) and 5.33 dB at worst (ss_0v9_70c)
+     - fixed: NF 4.44 dB (tt) and 5.34 dB at worst (ss_0v9_70c)
    * - R10
      - medium
      - The core had no port on the wells, so body current could not be measured on the
@@ -101,13 +106,13 @@ the schematic at the corner given, in the CI run of ``signoff run signoff/lna.to
      - M3 limits the stretch IIP3 to about -14 dBm.
      - No change to the limit. The row stays printed with its figure.
      - ``iip3`` with a check of the 3:1 slope
-     - fixed in part: drop 8.2 dB at 1.6 GHz (tt); high gain 24.2 dB and low power 15.7 dB at ss_0v9_70c, both above the budget, so the gain is about 7 dB over the aim2
+     - open: -20.6 dBm at tt, printed as a missed stretch row; the Lb resonance into M3's gate set it (case C4)
    * - R13
      - low
      - A start-up transient with a slow bias network took 30 to 80 minutes.
      - Bias and well time constants of 0.1 us or less, and the tone starts after the bias settles.
      - ``startup`` run time in the CI log
-     - fixed in part: drop 8.2 dB at 1.6 GHz (tt); high gain 24.2 dB and low power 15.7 dB at ss_0v9_70c, both above the budget, so the gain is about 7 dB over the aim3
+     - fixed: about 20 s a corner
    * - S1
      - high
      - Every binding row was judged in the kind-models configuration, where schematics are
@@ -117,3 +122,66 @@ the schematic at the corner given, in the CI run of ``signoff run signoff/lna.to
        core inside the six inductors. They fail while the core is undrawn.
      - ``signoff run signoff/lna_core.toml``
      - fixed: the rows fail while the core is undrawn and stand in ``signoff/pending``
+   * - C1
+     - high
+     - In a package (1 nH on vdd, 0.5 nH on ground and on each RF port) K was negative in both
+       modes, and the LNA oscillated near 1 GHz with 0.5 to 0.7 V pp at rfout.
+     - Three ground pads (vssin for the input loop, vss2 for the second stage and the first
+       stage's load returns, vss for the rest and the substrate) and an RC-filtered supply for
+       each load inductor (vd1 to vd3). New ports vssin and vss2.
+     - rows ``k_package_high``, ``k_package_low`` and their delta rows in ``signoff/lna.toml``;
+       ``kick`` at ff_1v1_0c recorded in the design notes
+     - fixed: K 1.69 or more, abs(delta) 0.744 or less (ff_1v1_0c); the kick's ring decays
+   * - C2
+     - high
+     - The bias ratio failed at every 1.1 V crossing (up to 13.9 %), because a fixed I R drop on
+       the RF drains cannot follow the supply.
+     - Cascodes on M2 and M3 and their replicas; M1's replica drain a resistor drop below its
+       gate, and M1 at nearly one current in both modes.
+     - ``bias_ratio`` at 0.9 and 1.1 V, 0 and 70 C, every process corner (``signoff/lna_bias.toml``)
+     - fixed: 8.3 % at worst
+   * - C3
+     - medium
+     - NF (5.33 dB) and S11 (-7.18 dB) were within 0.2 dB of their limits before extraction.
+     - Margin sought on the schematic: NF 5.0 dB and S11 -8.5 dB at the worst corner were the aims.
+     - ``noise_high``, ``sp_high`` at every corner, then the extracted rows
+     - in part: NF 5.34 dB and S11 -8.45 dB (schematic); the aims are missed after three recorded attempts each
+   * - C4
+     - medium
+     - High-gain S21 was 26 dB at tt with 31 dB at 1 GHz and 27 dB out of band, and IIP3 -27 dBm.
+     - Gain cut after the first stage, M3's gate resonance damped, M3's current raised for
+       linearity.
+     - ``sp_high``, ``iip3``
+     - in part: 22.1 to 25.3 dB at tt, IIP3 -20.6 dBm; the 15 to 20 dB aim, the 3 dB ripple, the out-of-band peak (27.8 dB at 3.17 GHz) and -17 dBm are missed after three recorded attempts
+   * - C5
+     - medium
+     - ``startup`` read the low-power gain before it settled (21.18 dB against 20.32 dB).
+     - The low-power window starts 1 us after the mode pin falls.
+     - ``startup`` at every corner
+     - fixed: 14.03 dB against 14.03 dB from ``sp_low`` at 1.6 GHz (ss_0v9_0c), 13.81 against 13.80 dB (ff_1v1_0c)
+   * - C6
+     - low
+     - ``ibody`` left out the clamp's junction current.
+     - The clamp's resistor hangs on pw, so its current passes the same 0 V source as the wells'.
+     - ``ibody``
+     - fixed
+   * - C7
+     - low
+     - Seven slips in the measurement package passed every test.
+     - A short test for each; asserts that checked the test's own numbers were dropped.
+     - pytest (``test_sparams``, ``test_stability``, ``test_noisefig``, ``test_twotone``)
+     - fixed; the no-unit Touchstone case also found a real fault, mended in ``rfmeas.common``
+   * - C8
+     - low
+     - Stale text: R12 and R13 status, the rfin cap, the iip3 deck's window, the README's
+       start-up row, the bias-ratio pending reason, and the Makefile's ``touch`` of the venv's
+       python.
+     - Corrected; the Makefile marks the venv with a stamp file.
+     - reading
+     - fixed
+   * - C9
+     - low
+     - ``rfmeas.sparams`` and ``rfmeas.stability`` imported each other.
+     - The shared reader and band helpers live in ``rfmeas.common``.
+     - reading
+     - fixed
