@@ -204,29 +204,32 @@ def mos_row(name, kind, segments, bottom=(), top=(), rail=None, wide=None):
             column(cx, 0, net, bottom_bus, up=False)
 
         # Gate contacts alternate between two heights, since 0.27 um poly pads at a 0.45 um
-        # pitch would break the 0.21 um poly spacing.
+        # pitch would break the 0.21 um poly spacing. A gate length off the 0.01 um grid puts
+        # the gate's centre on a half grid step, so the contacts are centred on the grid
+        # point beside it, or they come out 0.175 um wide.
         for k, net in enumerate(segment.gates):
-            l = lengths[k]
-            fx = x + gate_x[k] + l / 2
+            l, left = lengths[k], x + gate_x[k]
+            fx = snap(left + l / 2)
             ly = level_licon[k % 2]
             half = max(l / 2, 0.135)
-            rect(cell, "poly", fx - l / 2, -w - 0.13, fx + l / 2, ly + 0.25)
+            rect(cell, "poly", left, -w - 0.13, left + l, ly + 0.25)
             rect(cell, "poly", fx - half, ly - 0.08, fx + half, ly + 0.25)
             rect(cell, "licon", fx - 0.085, ly, fx + 0.085, ly + 0.17)
             rect(cell, "li1", fx - 0.085, ly - 0.09, fx + 0.085, ly + 0.26)
             rect(cell, "mcon", fx - 0.085, ly, fx + 0.085, ly + 0.17)
             column(fx, ly - 0.06, net, top_bus, up=True)
 
-        # neighbours on one gate net also share a poly bar, 0.21 um above the upper pads
+        # Neighbours on one gate net also share a poly bar, 0.21 um above the upper pads. The bar
+        # ends flush with the outer gates, since two bars that overhang them would come 0.19 um
+        # apart at 0.165 um gates.
         k = 0
         for _net, run in itertools.groupby(segment.gates):
             count = len(list(run))
             if count > 1:
-                centres = [x + gate_x[j] + lengths[j] / 2 for j in range(k, k + count)]
-                ends = (max(lengths[k] / 2, 0.135), max(lengths[k + count - 1] / 2, 0.135))
-                rect(cell, "poly", centres[0] - ends[0], 1.27, centres[-1] + ends[1], 1.47)
-                for j, fx in zip(range(k, k + count), centres):
-                    rect(cell, "poly", fx - lengths[j] / 2, 0.5, fx + lengths[j] / 2, 1.27)
+                last = k + count - 1
+                rect(cell, "poly", x + gate_x[k], 1.27, x + gate_x[last] + lengths[last], 1.47)
+                for j in range(k, k + count):
+                    rect(cell, "poly", x + gate_x[j], 0.5, x + gate_x[j] + lengths[j], 1.27)
             k += count
 
         # lvtn over each run of low-Vt gates, edged halfway across the wide strips beside it
