@@ -131,8 +131,8 @@ def bias_bank():
 
     # Matched legs, interdigitated in pairs of fingers around a drain, then the mode pfets and
     # the start-up clamp, in one n-well.
-    legs = [netlist[name] for name in ("xmref", "xmi1", "xmi2", "xmi2_mode", "xmi3", "xmi3_mode",
-                                       "xmi_bb", "xmload")]
+    legs = [netlist[name] for name in ("xmref", "xmi1", "xmi1_mode", "xmi2", "xmi2_mode", "xmi3",
+                                       "xmi3_mode", "xmi_bb", "xmload")]
     pfets = mos_array("bank_legs", "p", legs[0].finger, legs[0]["L"], "vdd",
                       {leg.name: (leg.nets[0], leg.nets[1], leg.fingers) for leg in legs}, rows=6,
                       bottom=["sense", "i1", "i2", "i3", "i_bb", "pgate"], top=["pgate", "pgate_mode"],
@@ -262,31 +262,47 @@ def stage(netlist, rows, caps, resistors, trunk_nets, exits, straps=()):
     trunks.join("well", x_rows + rows[0].width + 1.2, middle - 0.5, via1=True)
     trunks.join("vdd", box[2] - 0.8, middle + 0.5, via1=True)
 
-    # Each cap's top plate climbs in met4 to a line of its own, which runs to its trunk.
-    x = 0.0
-    for k, device in enumerate(devices):
-        cell.add(gdstk.Reference(capacitor(device), (x, 0)))
-        trunk = trunks.x[device.nets[0]]
-        tab = min(max(trunk, x + 0.45), x + device["w"] - 0.45)
-        y = top + 2.5 + 0.9 * k
-        rect(cell, "met4", tab - 0.25, device["l"] - 1.0, tab + 0.25, y + 0.25)
-        trunks.lift(device.nets[0], tab, y)
-        x += device["w"] + 1.0
+    # Caps fill columns as tall as the tallest cap. Each cap's top plate climbs in met4 to a line
+    # of its own, which runs to its trunk. A cap with another above it leaves by its column's
+    # right side on one of the highest lines, so that no line crosses a climb.
+    x, y, width, corners = 0.0, 0.0, 0.0, []
+    for device in devices:
+        if y and y + device["l"] > top:
+            x, y, width = x + width + 1.0, 0.0, 0.0
+        corners.append((x, y))
+        y, width = y + device["l"] + 1.0, max(width, device["w"])
+    under = [any(x1 == x0 and y1 > y0 for x1, y1 in corners) for x0, y0 in corners]
+    ranks = sorted(range(len(devices)), key=lambda k: under[k])
+    for k, (device, (x0, y0)) in enumerate(zip(devices, corners)):
+        cell.add(gdstk.Reference(capacitor(device), (x0, y0)))
+        w, l = device["w"], device["l"]
+        line = top + 2.5 + 0.9 * ranks.index(k)
+        if under[k]:
+            tab = x0 + w + 0.5
+            rect(cell, "met4", x0 + w - 1.0, y0 + l / 2 - 0.25, tab + 0.25, y0 + l / 2 + 0.25)
+            rect(cell, "met4", tab - 0.25, y0 + l / 2 - 0.25, tab + 0.25, line + 0.25)
+        else:
+            tab = min(max(trunks.x[device.nets[0]], x0 + 0.45), x0 + w - 0.45)
+            rect(cell, "met4", tab - 0.25, y0 + l - 1.0, tab + 0.25, line + 0.25)
+        trunks.lift(device.nets[0], tab, line)
+    x += width + 1.0
     rect(cell, "met3", -3.0, -0.2, x - 0.8, top + 1.0)
     label(cell, devices[0].nets[1], "met3", 0.5, top + 0.6)
 
     # Resistors stand right of the trunks, joined in met4 at heights of their own, clear of the
-    # met2 joins of the buses.
-    res_x, res_y = trunks.right + 2.0, top + 2.5 + 0.9 * len(devices) + 2.0
-    for k, name in enumerate(resistors):
-        device = netlist[name]
+    # met2 joins of the buses. They go shortest first, so that each line to a farther resistor
+    # passes at least 0.8 um from the via stacks on the nearer ones' pads.
+    res_x, res_y = trunks.right + 1.4, top + 2.5 + 0.9 * len(devices) + 2.0
+    for k, device in enumerate(sorted((netlist[name] for name in resistors), key=lambda d: d["l"])):
         body, pads = resistor(device)
-        cell.add(gdstk.Reference(body, (res_x, res_y)))
+        span = max(device["w"] + 0.58, 1.27)
+        centre = res_x + span / 2
+        cell.add(gdstk.Reference(body, (centre, res_y)))
         for net, (_, pad_y) in zip(device.nets, pads):
             y = res_y + pad_y + 0.8 * (k - 1)
-            via_stack(cell, res_x - 0.25, y - 0.25, res_x + 0.25, y + 0.25, "met1", "met4")
-            trunks.lift(net, res_x, y)
-        res_x += max(device["w"] + 0.58, 1.27) + 0.9
+            via_stack(cell, centre - 0.25, y - 0.25, centre + 0.25, y + 0.25, "met1", "met4")
+            trunks.lift(net, centre, y)
+        res_x += span + 0.9
 
     # A substrate tap for sub, which the core's own taps tie to vss.
     high = cell.bounding_box()[1][1]
@@ -315,10 +331,10 @@ def cg_stage():
     m1, mr = netlist["xm1"], netlist["xmr"]
     devices = {device.name: (device.nets[0], device.nets[1], device.fingers) for device in (m1, mr)}
     rows = mos_array("cg_m1", "n", m1.finger, m1["L"], "s", devices, rows=1,
-                     bottom=["s", "ib", "d"], top=["g", "ib", "s"], rail="well",
+                     bottom=["s", "dr", "d"], top=["g", "ib", "s"], rail="well",
                      wide={"s": 3.0, "d": 1.5})
-    cell, anchors = stage(netlist, rows, ["xcb", "xcw"], ["xrb", "xrw"],
-                          ["s", "g", "well", "ib", "pw", "vdd"], ["d", "s"], straps=["s"])
+    cell, anchors = stage(netlist, rows, ["xcb", "xcw"], ["xrb", "xrd", "xrw"],
+                          ["s", "g", "well", "ib", "dr", "pw", "vdd"], ["d", "s"], straps=["s"])
     for net, (x, y, width) in anchors["exits"].items():
         label(cell, net, "met2", x + 0.5, y)
     return cell, anchors
@@ -397,38 +413,42 @@ def lna_core():
         rect(cell, "met2", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
         cuts(cell, "via2", x0, y0, x1, y1, 0.2, 0.2)
 
-    ring = (-5.0, -5.0, 312.0, 292.0)
-    edge = (-7.0, -7.0, 314.0, 294.0)
+    ring = (-5.0, -5.0, 362.0, 271.0)
+    edge = (-7.0, -7.0, 364.0, 273.0)
 
-    # left column: bias blocks, input cap, input stage
+    # left column: bias blocks, input cap and supply bypass, input stage
     bank_at, bank = block("xbank", 0.0, 0.0)
-    bbgen_at, bbg = block("xbbg", 92.0, 74.0)
-    xcin = mim("xcin", 0.0, 111.0)
-    xcf1 = mim("xcf1", 80.0, 111.0)
-    cg_at, cg = block("xcg", 40.0, 191.0, flip=True)
+    bbgen_at, bbg = block("xbbg", 101.0, 74.0)
+    xcin = mim("xcin", 0.0, 112.0)
+    xcdd = mim("xcdd", 81.0, 112.0)
+    cg_at, cg = block("xcg", 32.0, 193.0, flip=True)
     cg_top = cg_at(0, 0)[1]
     xc1 = mim("xc1", 0.0, cg_top - netlist.devices["xc1"]["l"])
-    xcp1 = mim("xcp1", 24.0, 193.5)
+    xcp1 = mim("xcp1", 16.0, 192.2)
+    xcf1 = mim("xcf1", 116.2, 195.0)
 
-    # right column: output cap and stage 3, decoupling, stage 2
-    xcf3 = mim("xcf3", 149.0, 0.0)
-    xcout = mim("xcout", 225.0, 0.0)
-    cs3_at, cs3 = block("xcs2", 149.0, 81.0, mirror=True, flip=True)
-    xcf2 = mim("xcf2", 149.0, 146.5)
-    xcdd = mim("xcdd", 227.0, 146.5)
-    cs2_at, cs2 = block("xcs1", 149.0, 224.5, mirror=True)
+    # right column: output cap and stage 3's supply cap, stage 3 and stage 2's, stage 2
+    xcf3 = mim("xcf3", 164.0, 0.0)
+    xcout = mim("xcout", 240.0, 0.0)
+    cs3_at, cs3 = block("xcs2", 164.0, 81.0, mirror=True, flip=True)
+    xcf2 = mim("xcf2", 284.5, 113.5)
+    cs2_at, cs2 = block("xcs1", 164.0, 191.5, mirror=True)
 
     # Channel between the columns: met3 lines that carry the bias currents, pw and vdd up and
-    # down; every branch from them runs in met2.
-    channel = {"i1": 141.0, "pw": 141.8, "vdd": 142.6, "i2": 143.4, "i3": 144.2}
-    for net, x in channel.items():
-        rect(cell, "met3", x - 0.2, 30.0, x + 0.2, 289.0)
+    # down, each as long as its branches need. Every branch from them runs in met2.
+    channel = {"i1": 159.0, "pw": 159.8, "vdd": 160.6, "i2": 161.4, "i3": 162.2}
+    reach = {net: [] for net in channel}
+
+    # Left of the channel runs a 2 um met3 ground line, vss from the ring up to the supply
+    # bypass and vss2 from under the input stage up to its port.
+    ground = (156.2, 158.2)
 
     def branch(net, y, x, stub=None):
         """met2 from the channel line of net to x at height y, with a via2 on the channel and a
         met2 stub to a via2 at stub (a trunk's end) if given."""
         wire(cell, "met2", 0.3, (channel[net], y), (x, y))
         dot(cell, "via2", channel[net], y)
+        reach[net].append(y)
         if stub is not None:
             wire(cell, "met2", 0.3, (x, y), (x, stub))
             dot(cell, "via2", x, stub)
@@ -457,12 +477,19 @@ def lna_core():
              (x + shift, edge[1] + 0.2))
         label(cell, net, "met3", x + shift, edge[1] + 0.3)
 
-    # vdd from the bias bank's n-well ring and bbgen's deep n-well ring
+    # vdd from the bias bank's n-well ring and bbgen's deep n-well ring, and its port
     for x, y in (bank_at(*bank["vdd"]), bbgen_at(*bbg["vdd"])):
         dot(cell, "via1", x, y)
         branch("vdd", y, x - 0.2)
-    rect(cell, "met3", channel["vdd"] - 0.2, edge[1], channel["vdd"] + 0.2, 30.2)
+    reach["vdd"].append(edge[1])
     label(cell, "vdd", "met3", channel["vdd"], edge[1] + 0.3)
+
+    # vdd bypass: top plate to the channel in met4, bottom plate widened onto the vss line
+    wire(cell, "met4", 2.0, (xcdd[2] - 10.0, 150.0), (channel["vdd"], 150.0))
+    rect(cell, "via3", channel["vdd"] - 0.1, 149.9, channel["vdd"] + 0.1, 150.1)
+    rect(cell, "met3", xcdd[2], xcdd[1] - 0.6, ground[1], xcdd[3] + 0.6)
+    rect(cell, "met3", ground[0], ring[1], ground[1], xcdd[3] + 0.6)
+    via_stack(cell, ground[0], ring[1], ground[1], ring[1] + 1.0, "met1", "met3")
 
     # input stage: s down onto the input cap, d left to xr1 and the dm1 caps
     x_end, y_s, width_s = cg["exits"]["s"]
@@ -472,10 +499,10 @@ def lna_core():
     tap(s_x - 12.0, xcin[3] + 0.17, s_x - 1.6, xcin[3] + 0.37)
     rect(cell, "met2", s_x - 12.1, xcin[3] + 0.07, s_x - 1.5, xcin[3] + 0.6)
 
-    r1_lower, r1_upper = poly("xr1", 14.0, d_y - netlist.devices["xr1"]["l"] - 1.0)
-    wire(cell, "met2", 1.5, (d_x, d_y), (5.0, d_y))
-    cuts(cell, "via1", 5.0, d_y - 0.6, 23.0, d_y + 0.6, 0.15, 0.17)
-    hub = (30.0, d_y)
+    r1_lower, r1_upper = poly("xr1", 12.0, d_y - netlist.devices["xr1"]["l"] - 1.0)
+    wire(cell, "met2", 1.5, (d_x, d_y), (3.0, d_y))
+    cuts(cell, "via1", 3.0, d_y - 0.6, 21.0, d_y + 0.6, 0.15, 0.17)
+    hub = (24.0, d_y)
     via(cell, *hub, "met2", "met4", size=1.0)
     wire(cell, "met4", 2.0, (hub[0], xcp1[3] - 1.0), (hub[0], xc1[1] + 1.0))
     wire(cell, "met1", 1.2, (-2.5, r1_lower[1]), (r1_lower[0], r1_lower[1]))
@@ -495,34 +522,35 @@ def lna_core():
     wire(cell, "met2", 2.0, (edge[0], xc1[1] + 4.0), (-0.4, xc1[1] + 4.0))
     label(cell, "lg_a", "met2", edge[0] + 0.3, xc1[1] + 4.0)
 
-    # vssin: xcp1, the stage's caps and xcf1 on their bottom plates, and the port
-    tap(xcp1[0] + 1.0, xcp1[1] - 0.47, xcp1[2] - 1.0, xcp1[1] - 0.27)
-    wire(cell, "met2", 0.6, (edge[0], xcp1[1] - 0.37), (xcp1[2] - 1.0, xcp1[1] - 0.37))
-    label(cell, "vssin", "met2", edge[0] + 0.3, xcp1[1] - 0.37)
-    plate_x, plate_y = cg_at(cg["plate"][0], cg["plate"][3])
-    via(cell, xcp1[2] - 1.5, xcp1[1] - 0.37, "met1", "met2")
-    wire(cell, "met1", 0.6, (xcp1[2] - 1.5, xcp1[1] - 0.37), (plate_x + 1.5, xcp1[1] - 0.37),
-         (plate_x + 1.5, plate_y + 1.5))
-    via(cell, plate_x + 1.5, plate_y + 1.5, "met1", "met3")
-    via(cell, 117.0, xcf1[3] + 0.37, "met1", "met2")
-    tap(116.0, xcf1[3] + 0.27, 118.0, xcf1[3] + 0.47)
-    wire(cell, "met1", 0.6, (117.0, xcf1[3] + 0.37), (117.0, plate_y + 4.0))
-    via(cell, 117.0, plate_y + 4.0, "met1", "met3")
-
-    # vd1: xrf1 to xcf1's top plate and to the port, vdd from the channel
-    rf1_vdd, rf1_vd1 = poly("xrf1", 101.0, 158.0)
-    branch("vdd", rf1_vdd[1], 110.0)
-    dot(cell, "via1", 110.0, rf1_vdd[1])
-    via(cell, 109.0, rf1_vd1[1], "met1", "met4")
-    wire(cell, "met4", 1.0, (109.0, rf1_vd1[1]), (109.0, xcf1[3] - 1.0))
-    dot(cell, "via1", 92.0, rf1_vd1[1])
-    wire(cell, "met2", 0.3, (edge[0], rf1_vd1[1]), (92.0, rf1_vd1[1]))
-    label(cell, "vd1", "met2", edge[0] + 0.3, rf1_vd1[1])
+    # vssin is the input stage's plate alone, up to the top edge beside its caps
+    plate_x, plate_y = cg_at(cg["plate"][0], cg["plate"][1])
+    wire(cell, "met3", 1.5, (plate_x + 0.75, plate_y - 0.75), (plate_x + 0.75, edge[3]))
+    label(cell, "vssin", "met3", plate_x + 0.75, edge[3] - 0.3)
 
     # stage trunks: i1, pw and vdd under the input stage, leftmost trunk lowest
-    for net, name, y in (("i1", "ib", 189.3), ("pw", "pw", 189.9), ("vdd", "vdd", 190.5)):
+    for net, name, y in (("i1", "ib", 189.6), ("pw", "pw", 190.2), ("vdd", "vdd", 190.8)):
         x, y_end = cg_at(cg["trunks"][name], cg["top"])
         branch(net, y, x, y_end + 0.3)
+
+    # vd1: xrf1 above xcf1, to its top plate and to the port, vdd from the channel
+    rf1_vdd, rf1_vd1 = poly("xrf1", xcf1[0] + 19.4, xcf1[3] + 4.3)
+    branch("vdd", rf1_vdd[1], xcf1[0] + 28.0)
+    dot(cell, "via1", xcf1[0] + 28.0, rf1_vdd[1])
+    via(cell, xcf1[0] + 12.0, rf1_vd1[1], "met1", "met4")
+    wire(cell, "met4", 1.0, (xcf1[0] + 12.0, xcf1[3] - 1.0), (xcf1[0] + 12.0, edge[3]))
+    label(cell, "vd1", "met4", xcf1[0] + 12.0, edge[3] - 0.3)
+
+    # vss2 line: xcf1's plate widened onto it, a branch under the input stage to xcp1, and a
+    # met2 bridge under the channel to stage 2's plate
+    rect(cell, "met3", ground[0], 190.8, ground[1], edge[3])
+    label(cell, "vss2", "met3", sum(ground) / 2, edge[3] - 0.3)
+    rect(cell, "met3", xcf1[2], xcf1[1] - 0.6, ground[1], xcf1[3] + 0.6)
+    rect(cell, "met3", xcp1[0], 190.8, ground[1], 191.8)
+    x, y = cs2_at(cs2["plate"][2], cs2["plate"][1])
+    rect(cell, "met3", 162.5, y + 2.0, x, y + 26.0)
+    rect(cell, "met2", ground[0], y + 2.0, x - 0.1, y + 26.0)
+    cuts(cell, "via2", 162.6, y + 2.2, x - 0.3, y + 25.8, 0.2, 0.2)
+    cuts(cell, "via2", ground[0] + 0.1, y + 2.2, ground[1] - 0.1, y + 25.8, 0.2, 0.2)
 
     # stage 3: bias in the gap below it, farthest trunk lowest; its gate out to lb_b
     for net, name, y in (("i3", "ib", 78.4), ("pw", "pw", 79.0), ("vdd", "vdd", 79.6)):
@@ -533,13 +561,14 @@ def lna_core():
     dot(cell, "via2", x, y_end + 0.3)
     label(cell, "lb_b", "met2", edge[2] - 0.3, 78.4)
 
-    # stage 2: bias along the top edge, farthest trunk highest; its gate up to lg_b
-    for net, name, y in (("i2", "ib", 288.8), ("pw", "pw", 288.2), ("vdd", "vdd", 287.6)):
-        x, y_end = cs2_at(cs2["trunks"][name], cs2["top"])
-        branch(net, y, x, y_end - 0.3)
-    x, y_end = cs2_at(cs2["trunks"]["g"], cs2["top"])
-    rect(cell, "met3", x - 0.2, y_end - 0.5, x + 0.2, edge[3])
-    label(cell, "lg_b", "met3", x, edge[3] - 0.3)
+    # vd3: xrf3 in the free corner of stage 3 beside the channel, down in met4 through
+    # xcf3's top plate to the port
+    rf3_vdd, rf3_vd3 = poly("xrf3", 182.5, 86.0)
+    branch("vdd", rf3_vdd[1], 190.0)
+    dot(cell, "via1", 190.0, rf3_vdd[1])
+    via(cell, 176.0, rf3_vd3[1], "met1", "met4")
+    wire(cell, "met4", 1.0, (176.0, rf3_vd3[1]), (176.0, edge[1]))
+    label(cell, "vd3", "met4", 176.0, edge[1] + 0.3)
 
     # dm3: drain to xr3 and down to the output cap's top plate; d3 and vss out to the right
     d_x, d_y = cs3_at(*cs3["exits"]["d"][:2])
@@ -555,85 +584,77 @@ def lna_core():
     wire(cell, "met2", 2.0, (v_x, v_y), (ring[2] - 0.5, v_y))
     cuts(cell, "via1", ring[2] - 0.9, v_y - 0.8, ring[2] - 0.1, v_y + 0.8, 0.15, 0.17)
 
-    # vd3: xrf3 beside xr3, to the port and round under the output cap to xcf3's top plate
-    rf3_vdd, rf3_vd3 = poly("xrf3", d_x + 14.0, d_y - 13.0, turn=True)
-    y = rf3_vd3[1] - 6.0
-    via(cell, rf3_vd3[0], y, "met1", "met2")
-    wire(cell, "met2", 0.6, (rf3_vd3[0], y), (edge[2], y))
-    label(cell, "vd3", "met2", edge[2] - 0.3, y)
-    wire(cell, "met2", 0.6, (305.0, y), (305.0, 79.6))
-    via(cell, 305.0, 79.6, "met1", "met2")
-    wire(cell, "met1", 0.6, (305.0, 79.6), (305.0, 77.2))
-    via(cell, 305.0, 77.2, "met1", "met2")
-    wire(cell, "met2", 0.6, (305.0, 77.2), (305.0, 75.0), (200.0, 75.0))
-    via(cell, 200.0, 75.0, "met2", "met4")
-    wire(cell, "met4", 1.0, (200.0, 75.0), (200.0, xcf3[3] - 1.0))
-
-    # vdd in met4: channel to xcdd's top plate, on round the right edge to xrf3
-    wire(cell, "met4", 1.0, (channel["vdd"], 145.0), (305.0, 145.0), (305.0, rf3_vdd[1] + 4.0),
-         (rf3_vdd[0], rf3_vdd[1] + 4.0))
-    rect(cell, "via3", channel["vdd"] - 0.1, 144.9, channel["vdd"] + 0.1, 145.1)
-    wire(cell, "met4", 2.0, (260.0, 145.0), (260.0, xcdd[1] + 1.0))
-    via(cell, rf3_vdd[0], rf3_vdd[1] + 4.0, "met1", "met4")
-
-    # output: rfout on the output cap's bottom plate; vss on the plates of xcf3 and xcdd
+    # output: rfout on the output cap's bottom plate; vss on xcf3's
     tap(255.0, xcout[1] - 0.47, 275.0, xcout[1] - 0.27)
     wire(cell, "met2", 2.0, (265.0, xcout[1] - 0.37), (265.0, edge[1]))
     label(cell, "rfout", "met2", 265.0, edge[1] + 0.3)
-    tap(160.0, xcf3[1] - 0.47, 210.0, xcf3[1] - 0.27)
-    rect(cell, "met2", 160.0, ring[1] + 0.1, 210.0, xcf3[1] - 0.27)
-    cuts(cell, "via1", 160.2, ring[1] + 0.25, 209.8, ring[1] + 0.85, 0.15, 0.17)
-    tap(xcdd[2] + 0.27, 175.0, xcdd[2] + 0.47, 190.0)
-    rect(cell, "met2", xcdd[2] + 0.27, 175.0, ring[2] - 0.1, 190.0)
-    cuts(cell, "via1", ring[2] - 0.9, 175.2, ring[2] - 0.2, 189.8, 0.15, 0.17)
+    tap(185.0, xcf3[1] - 0.47, 230.0, xcf3[1] - 0.27)
+    rect(cell, "met2", 185.0, ring[1] + 0.1, 230.0, xcf3[1] - 0.27)
+    cuts(cell, "via1", 185.2, ring[1] + 0.25, 229.8, ring[1] + 0.85, 0.15, 0.17)
 
-    # dm2: drain to xr2, xrq2 and the top plates of xcp2 and xc2; vss2 out to the right
+    # dm2: drain to xr2, xrq2 and, through a met4 hub, the top plates of xcp2 below and xc2 above
     d_x, d_y = cs2_at(*cs2["exits"]["d"][:2])
     v_x, v_y = cs2_at(*cs2["exits"]["vss"][:2])
-    xcp2 = mim("xcp2", d_x + 3.0, 232.0)
-    xc2 = mim("xc2", 271.0, 249.0)
-    r2_dm2, r2_d2 = poly("xr2", d_x + 8.3, d_y + 1.0)
-    rq2_vd2, rq2_dm2 = poly("xrq2", 268.5, d_y - netlist.devices["xrq2"]["l"] - 1.0)
-    wire(cell, "met2", 2.0, (d_x, d_y), (269.2, d_y))
+    xcp2 = mim("xcp2", d_x + 2.0, v_y - 3.0 - netlist.devices["xcp2"]["l"])
+    xc2 = mim("xc2", d_x + 2.0, d_y + 2.5)
+    hub = (d_x + 4.0, d_y)
+    via(cell, *hub, "met2", "met4", size=1.2)
+    wire(cell, "met4", 2.0, (hub[0], xcp2[3] - 1.0), (hub[0], xc2[1] + 1.0))
+    rq2_vd2, rq2_dm2 = poly("xrq2", d_x + 30.0, d_y - netlist.devices["xrq2"]["l"] - 1.0)
+    r2_dm2, r2_d2 = poly("xr2", d_x + 42.0, d_y + 1.0)
+    wire(cell, "met2", 2.0, (d_x, d_y), (r2_dm2[0] + 4.5, d_y))
     cuts(cell, "via1", r2_dm2[0] - 4.5, d_y - 0.8, r2_dm2[0] + 4.5, d_y + 0.8, 0.15, 0.17)
-    cuts(cell, "via1", 267.8, d_y - 0.8, 269.2, d_y + 0.8, 0.15, 0.17)
-    via(cell, d_x + 4.3, d_y, "met2", "met4", size=1.2)
-    wire(cell, "met4", 2.0, (d_x + 4.3, xcp2[3] - 1.0), (d_x + 4.3, d_y), (xc2[0] + 2.0, d_y))
+    cuts(cell, "via1", rq2_dm2[0] - 0.7, d_y - 0.8, rq2_dm2[0] + 0.7, d_y + 0.8, 0.15, 0.17)
     via(cell, r2_d2[0], r2_d2[1], "met1", "met2")
     wire(cell, "met2", 0.6, (r2_d2[0], r2_d2[1]), (edge[2], r2_d2[1]))
     label(cell, "d2", "met2", edge[2] - 0.3, r2_d2[1])
-    wire(cell, "met2", 2.0, (v_x, v_y), (edge[2], v_y))
-    label(cell, "vss2", "met2", edge[2] - 0.3, v_y)
-    tap(xcp2[0] + 4.0, xcp2[3] + 0.27, xcp2[0] + 10.0, xcp2[3] + 0.47)
-    rect(cell, "met2", xcp2[0] + 4.0, xcp2[3] + 0.27, xcp2[0] + 10.0, v_y)
-    tap(xc2[2] + 0.27, 255.0, xc2[2] + 0.47, 258.0)
-    wire(cell, "met2", 2.0, (xc2[2] + 0.37, 256.5), (edge[2], 256.5))
-    label(cell, "lb_a", "met2", edge[2] - 0.3, 256.5)
+    tap(xc2[2] + 0.27, xc2[1] + 15.0, xc2[2] + 0.47, xc2[1] + 18.0)
+    wire(cell, "met2", 2.0, (xc2[2] + 0.37, xc2[1] + 16.5), (edge[2], xc2[1] + 16.5))
+    label(cell, "lb_a", "met2", edge[2] - 0.3, xc2[1] + 16.5)
 
-    # vd2: xrq2 and xrf2 to xcf2's top plate over the gap below stage 2, and to the port
-    rf2_vdd, rf2_vd2 = poly("xrf2", 275.0, rq2_vd2[1] + 9.5, turn=True)
-    via(cell, rq2_vd2[0], rq2_vd2[1], "met1", "met4")
-    wire(cell, "met4", 1.0, (rq2_vd2[0], rq2_vd2[1]), (210.0, rq2_vd2[1]), (210.0, xcf2[3] - 1.0))
-    wire(cell, "met2", 0.6, (rq2_vd2[0], rq2_vd2[1] + 0.6), (edge[2], rq2_vd2[1] + 0.6))
-    dot(cell, "via1", rq2_vd2[0], rq2_vd2[1] + 0.6)
-    dot(cell, "via1", rf2_vd2[0], rq2_vd2[1] + 0.6)
-    label(cell, "vd2", "met2", edge[2] - 0.3, rq2_vd2[1] + 0.6)
-    wire(cell, "met4", 1.0, (channel["vdd"], 289.5), (309.5, 289.5), (309.5, rf2_vdd[1] + 5.0),
-         (rf2_vdd[0], rf2_vdd[1] + 5.0))
-    rect(cell, "met3", channel["vdd"] - 0.2, 288.0, channel["vdd"] + 0.2, 289.9)
-    rect(cell, "via3", channel["vdd"] - 0.1, 289.4, channel["vdd"] + 0.1, 289.6)
-    via(cell, rf2_vdd[0], rf2_vdd[1] + 5.0, "met1", "met4")
+    # vd2: xrq2 and xrf2 to xcf2's top plate below, and to the port
+    rf2_vdd, rf2_vd2 = poly("xrf2", 335.0, 205.0)
+    via(cell, rq2_vd2[0], rq2_vd2[1] - 0.3, "met1", "met4")
+    wire(cell, "met4", 1.0, (rq2_vd2[0], rq2_vd2[1] - 0.3), (rq2_vd2[0], xcf2[3] - 1.0))
+    via(cell, 327.0, rf2_vd2[1], "met1", "met4")
+    wire(cell, "met4", 1.0, (rq2_vd2[0], rf2_vd2[1]), (327.0, rf2_vd2[1]))
+    dot(cell, "via1", 335.0, rf2_vd2[1])
+    wire(cell, "met2", 0.6, (335.0, rf2_vd2[1]), (edge[2], rf2_vd2[1]))
+    label(cell, "vd2", "met2", edge[2] - 0.3, rf2_vd2[1])
 
-    # vss2 between xcf2's bottom plate and stage 2's, under the gap between them
-    tap(200.0, xcf2[3] + 0.27, 220.0, xcf2[3] + 0.47)
+    # stage 2: bias along the top edge, farthest trunk highest; its gate up to lg_b
+    for net, name, y in (("i2", "ib", 256.8), ("pw", "pw", 256.2), ("vdd", "vdd", 255.6)):
+        x, y_end = cs2_at(cs2["trunks"][name], cs2["top"])
+        branch(net, y, x, y_end - 0.3)
+    x, y_end = cs2_at(cs2["trunks"]["g"], cs2["top"])
+    rect(cell, "met3", x - 0.2, y_end - 0.5, x + 0.2, edge[3])
+    label(cell, "lg_b", "met3", x, edge[3] - 0.3)
+
+    # vdd in met4 from the channel along the top edge and down the right side to xrf2
+    wire(cell, "met4", 1.0, (channel["vdd"], 268.5), (356.0, 268.5), (356.0, rf2_vdd[1]),
+         (343.0, rf2_vdd[1]))
+    rect(cell, "via3", channel["vdd"] - 0.1, 268.4, channel["vdd"] + 0.1, 268.6)
+    reach["vdd"].append(268.9)
+    via(cell, 343.0, rf2_vdd[1], "met1", "met4")
+
+    # vss2 of stage 2's neighbours: xcp2 onto the source exit, xcf2 onto the plate's rim
+    wire(cell, "met2", 2.0, (v_x, v_y), (xcp2[0] + 8.0, v_y))
+    tap(xcp2[0] + 2.0, xcp2[3] + 0.27, xcp2[0] + 8.0, xcp2[3] + 0.47)
+    rect(cell, "met2", xcp2[0] + 2.0, xcp2[3] + 0.27, xcp2[0] + 8.0, v_y)
     plate_x, plate_y = cs2_at(cs2["plate"][0], cs2["plate"][1])
-    wire(cell, "met2", 0.4, (200.0, xcf2[3] + 0.37), (plate_x - 1.5, xcf2[3] + 0.37),
-         (plate_x - 1.5, plate_y + 3.0))
-    tap(plate_x - 2.5, plate_y + 1.5, plate_x - 0.5, plate_y + 4.0)
+    tap(xcf2[0] + 1.0, xcf2[3] + 0.27, xcf2[0] + 6.0, xcf2[3] + 0.47)
+    wire(cell, "met2", 1.0, (xcf2[0] + 3.5, xcf2[3] + 0.37), (xcf2[0] + 3.5, 189.6),
+         (plate_x - 1.5, 189.6), (plate_x - 1.5, plate_y + 4.0))
+    tap(plate_x - 2.5, plate_y + 1.5, plate_x - 0.5, plate_y + 6.0)
+
+    # channel lines, now that their branches are known
+    for net, x in channel.items():
+        rect(cell, "met3", x - 0.2, min(reach[net]) - 0.2, x + 0.2, max(reach[net]) + 0.2)
 
     # substrate ring, vss, with the blocks' taps strapped to it in met1
     tap_ring(cell, "p", *ring, width=1.0)
-    label(cell, "vss", "met1", ring[0] + 0.5, 60.0)
+    wire(cell, "met1", 2.0, (edge[0], 60.0), (ring[0] + 0.5, 60.0))
+    label(cell, "vss", "met1", edge[0] + 0.3, 60.0)
     x = bank_at(bank["trunks"]["comp"], 0)[0] + 2.0
     wire(cell, "met1", 1.0, (x, ring[1] + 0.5), (x, bank_at(0, 0)[1] + 1.0))
     wire(cell, "met1", 1.0, (120.0, ring[1] + 0.5), (120.0, bbgen_at(0, 0)[1] + 0.8))
