@@ -24,9 +24,9 @@ xcp1 dm1 vss2 sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 xc1 dm1 lg_a sky130_fd_pr__cap_mim_m3_1 w=28.28 l=28.28
 xcs1 lg_b dm2 pw vdd vss2 i2 vss cs_stage2
 
-* second stage load: L2 (13 nH) through 285 ohm, de-Q'd by 175 ohm across both
+* second stage load: L2 (13 nH) through 285 ohm, de-Q'd by 280 ohm across both
 xr2 dm2 d2 vss sky130_fd_pr__res_high_po w=10 l=7.45
-xrq2 dm2 vd2 vss sky130_fd_pr__res_high_po w=2 l=0.5
+xrq2 dm2 vd2 vss sky130_fd_pr__res_high_po w=2.04 l=0.51
 xcp2 dm2 vss2 sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
 
 * interstage 2, 2.1 pF in series with Lb (17.5 nH) into M3's gate
