@@ -8,7 +8,7 @@ STAMP := $(VENV)/.installed
 BENCHES := sp_high sp_low noise_high gain_1g6 ibody power startup iip3 sp_pkg_high sp_pkg_low
 CONFIGS := signoff/lna.toml signoff/lna_core.toml signoff/lna_bias.toml
 
-.PHONY: all venv tables layout results pytest signoff test mismatch vpw-sweep crossings clean
+.PHONY: all venv tables layout extracted results pytest signoff test mismatch vpw-sweep crossings clean
 
 all: results
 
@@ -30,11 +30,19 @@ layout: build/gds/lna_core.gds
 build/gds/lna_core.gds: layout/lna_core.py layout/devices.py $(wildcard cells/*.spice) | $(STAMP)
 	$(PYTHON) layout/lna_core.py $@
 
+# Magic's extraction with the parallel fingers of each device merged into one multi-finger
+# instance, which the transient benches need to finish in minutes; every capacitor is kept
+extracted: build/extracted/lna_core_merged.spice
+
+build/extracted/lna_core_merged.spice: build/gds/lna_core.gds layout/merge_fingers.py
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/lna_core.spice $@
+
 doc/lna_core_layout.png: build/gds/lna_core.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
 
 # every bench at typical on the drawn core, the table of results and the datasheet plots
-results: tables layout
+results: tables extracted
 	@rm -rf build/results && mkdir -p build/results
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/lna.toml $$bench --corner tt_1v0_27c > build/results/$$bench.txt 2>&1 \
@@ -48,7 +56,7 @@ results: tables layout
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-signoff: venv layout
+signoff: venv extracted
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: tables pytest signoff

@@ -2,12 +2,12 @@
 .subckt cg_stage s d pw vss ib sub
 
 * rf device and its replica
-* M1 20 x 9 um at 2.6 mA (high gain) and 2.1 mA (low power) at tt. gm + gmb is near 1/(27 ohm)
+* M1 20 x 12 um at 2.6 mA (high gain) and 2.1 mA (low power) at tt. gm + gmb is near 1/(27 ohm)
 * there, almost twice the match, which cuts M1's own share of the noise figure. L = 0.165 um trades
 * a little DIBL for fT at 2.5 GHz.
-xm1 d g s well sky130_fd_pr__nfet_01v8 L=0.165 W=180 nf=20 ad=26.1 as=28.71 pd=185.8 ps=204.4
-* replica 1 x 9 um, source on s so that it sees the drop across Ls too
-xmr dr ib s well sky130_fd_pr__nfet_01v8 L=0.165 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xm1 d g s well sky130_fd_pr__nfet_01v8 L=0.165 W=240 nf=20 ad=34.8 as=38.28 pd=245.8 ps=270.4
+* replica 1 x 12 um, source on s so that it sees the drop across Ls too
+xmr dr ib s well sky130_fd_pr__nfet_01v8 L=0.165 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * M1 is not cascoded, because a cascode cost 0.7 dB of NF at ss_0v9_70c. Its drain sits below vdd
 * by the drop across L1's loss and the load resistors, which scales with its current. The replica's
 * own current through this resistor puts the replica drain below its gate by the same kind of drop,

@@ -7,6 +7,13 @@
 * With one shared ground, the bond wire's voltage from M3's current reached M1's gate and M2's
 * source and the LNA oscillated near 1 GHz in its package.
 
+* ground ties, 20 ohm from vssin and from vss2 to vss
+* The three grounds couple through the substrate under their MIM plates (about 0.2 pF in the
+* extraction). Left apart, that coupling and the bond wires made K negative near 10 GHz in the
+* package. The ties damp it and still leave the grounds apart at 1 to 3 GHz.
+xrj1 vssin vss vss sky130_fd_pr__res_high_po w=30 l=0.5
+xrj2 vss2 vss vss sky130_fd_pr__res_high_po w=30 l=0.5
+
 * input dc block, 12 pF
 xcin rfin s1 sky130_fd_pr__cap_mim_m3_1 w=77.46 l=77.46
 
@@ -16,7 +23,7 @@ xr1 dm1 d1 vss sky130_fd_pr__res_high_po w=20 l=1.17
 * The d1 shunt cap and the vd1 decoupling return to vss2, where the next stage's input is
 * referred. Returned to vssin, stage 1's load current ran through the input bond wire, which
 * also holds M1's gate, and K fell to 0.09 at ff_1v1_0c in the package.
-xcp1 dm1 vss2 sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xcp1 dm1 vss2 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * interstage 1, 1.6 pF in series with Lg (16.5 nH) into M2's gate
 * The series resonance lifts M2's gate near 2.5 GHz, where d1's own load has rolled off, so M2's
