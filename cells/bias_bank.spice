@@ -36,18 +36,18 @@ xmclamp ibias vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58
 * Every leg is wider than 300 um, so its own current sigma stays near 1% or below.
 * For an even nf, ad = 0.725 nf, as = 0.725 nf + 1.45, pd = 5.29 nf, ps = 5.29 nf + 10.58.
 * For an odd nf, ad = as = 0.725 (nf + 1) and pd = ps = 5.29 (nf + 1).
-* i1 110 uA base. M1 keeps most of its current in low power, so its match hardly moves.
-xmi1 i1 pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=1075 nf=215 ad=156.6 as=156.6 pd=1143 ps=1143
-* i1 +30 uA in high gain
-xmi1_mode i1 pgate_mode vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=325 nf=65 ad=47.85 as=47.85 pd=349.1 ps=349.1
+* i1 120 uA base. M1 keeps most of its current in low power, so its match hardly moves.
+xmi1 i1 pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=1175 nf=235 ad=171.1 as=171.1 pd=1248 ps=1248
+* i1 +20 uA in high gain
+xmi1_mode i1 pgate_mode vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=215 nf=43 ad=31.9 as=31.9 pd=232.8 ps=232.8
 * i2 40 uA base
 xmi2 i2 pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=365 nf=73 ad=53.65 as=53.65 pd=391.5 ps=391.5
 * i2 +40 uA in high gain
 xmi2_mode i2 pgate_mode vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=405 nf=81 ad=59.45 as=59.45 pd=433.8 ps=433.8
-* i3 70 uA base
-xmi3 i3 pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=655 nf=131 ad=95.7 as=95.7 pd=698.3 ps=698.3
-* i3 +105 uA in high gain, for M3's linearity into 50 ohm
-xmi3_mode i3 pgate_mode vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=1075 nf=215 ad=156.6 as=156.6 pd=1143 ps=1143
+* i3 62 uA base
+xmi3 i3 pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=575 nf=115 ad=84.1 as=84.1 pd=613.6 ps=613.6
+* i3 +113 uA in high gain, for M3's linearity into 50 ohm
+xmi3_mode i3 pgate_mode vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=1155 nf=231 ad=168.2 as=168.2 pd=1227 ps=1227
 * body-bias generator 40 uA, 1.10% sigma
 xmi_bb i_bb pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=340 nf=68 ad=49.3 as=50.75 pd=359.72 ps=370.3
 

@@ -2,8 +2,8 @@
 .subckt cg_stage s d pw vss ib sub
 
 * rf device and its replica
-* M1 20 x 12 um at 2.6 mA (high gain) and 2.1 mA (low power) at tt. gm + gmb is near 1/(27 ohm)
-* there, almost twice the match, which cuts M1's own share of the noise figure. L = 0.165 um trades
+* M1 20 x 12 um at about 2.6 mA (high gain) and 2.2 mA (low power) at tt. gm + gmb is close to
+* twice the match, which cuts M1's own share of the noise figure. L = 0.165 um trades
 * a little DIBL for fT at 2.5 GHz.
 xm1 d g s well sky130_fd_pr__nfet_01v8 L=0.165 W=240 nf=20 ad=34.8 as=38.28 pd=245.8 ps=270.4
 * replica 1 x 12 um, source on s so that it sees the drop across Ls too
@@ -12,7 +12,7 @@ xmr dr ib s well sky130_fd_pr__nfet_01v8 L=0.165 W=12 nf=1 ad=3.48 as=3.48 pd=24
 * by the drop across L1's loss and the load resistors, which scales with its current. The replica's
 * own current through this resistor puts the replica drain below its gate by the same kind of drop,
 * so the mirror ratio holds in both modes.
-xrd ib dr sub sky130_fd_pr__res_high_po w=0.69 l=0.6
+xrd ib dr sub sky130_fd_pr__res_high_po w=0.69 l=0.51
 
 * gate bias and ac ground, 10k x 4 pF = 40 ns
 xrb ib g sub sky130_fd_pr__res_high_po w=0.35 l=9.8
