@@ -527,6 +527,14 @@ def lna_core():
     wire(cell, "met3", 1.5, (plate_x + 0.75, plate_y - 0.75), (plate_x + 0.75, edge[3]))
     label(cell, "vssin", "met3", plate_x + 0.75, edge[3] - 0.3)
 
+    # ground ties to the ring, under the vssin plate's corner and beside the vss2 line
+    for name, x, stack in (("xrj1", 52.0, plate_x + 0.2), ("xrj2", 140.0, ground[0] + 0.2)):
+        ground_pad, ring_pad = poly(name, x, 265.5)
+        y, half = ground_pad[1], netlist.devices[name]["w"] / 2 - 0.05
+        rect(cell, "met1", min(x, stack), y - 1.0, max(x, stack + 1.6), y + 1.0)
+        via_stack(cell, stack, y - 1.0, stack + 1.6, y + 1.0, "met1", "met3")
+        rect(cell, "met1", x - half, ring_pad[1], x + half, ring[3] - 0.5)
+
     # stage trunks: i1, pw and vdd under the input stage, leftmost trunk lowest
     for net, name, y in (("i1", "ib", 189.6), ("pw", "pw", 190.2), ("vdd", "vdd", 190.8)):
         x, y_end = cg_at(cg["trunks"][name], cg["top"])
