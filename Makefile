@@ -35,7 +35,7 @@ build/gds/lna_core.gds: layout/lna_core.py layout/devices.py $(wildcard cells/*.
 extracted: build/extracted/lna_core_merged.spice
 
 build/extracted/lna_core_merged.spice: build/gds/lna_core.gds layout/merge_fingers.py
-	signoff extract signoff/lna_core.toml lna_core
+	signoff extract layout/extract.toml lna_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/lna_core.spice $@
 
 doc/lna_core_layout.png: build/gds/lna_core.gds layout/plot.py

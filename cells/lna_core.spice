@@ -11,8 +11,8 @@
 * The three grounds couple through the substrate under their MIM plates (about 0.2 pF in the
 * extraction). Left apart, that coupling and the bond wires made K negative near 10 GHz in the
 * package. The ties damp it and still leave the grounds apart at 1 to 3 GHz.
-xrj1 vssin vss vss sky130_fd_pr__res_high_po w=30 l=0.5
-xrj2 vss2 vss vss sky130_fd_pr__res_high_po w=30 l=0.5
+xrj1 vssin vss vss sky130_fd_pr__res_high_po w=30 l=0.51
+xrj2 vss2 vss vss sky130_fd_pr__res_high_po w=30 l=0.51
 
 * input dc block, 12 pF
 xcin rfin s1 sky130_fd_pr__cap_mim_m3_1 w=77.46 l=77.46
