@@ -52,8 +52,9 @@ xbbg ibb vpw pw vdd vss bbgen
 xcdd vdd vss sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
 
 * stage supplies, filtered
-* Each load inductor returns to its own RC-filtered node, so the vdd bond wire carries only DC.
-* The resistors also damp the decaps against the bond wire.
+* Each load inductor returns to its own RC-filtered node. The filters take the stages' RF
+* currents off the vdd bond wire above a few GHz only (30 ohm with 3 pF for vd1), but the
+* resistors damp the decaps against the bond wire, and the package rows hold K above 1.
 xrf1 vdd vd1 vss sky130_fd_pr__res_high_po w=20 l=0.55
 xcf1 vd1 vss2 sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73
 xrf2 vdd vd2 vss sky130_fd_pr__res_high_po w=20 l=0.55

@@ -102,7 +102,9 @@ ff_1v1_0c on the schematic, with the cascoded stages of the next section in plac
 
 The kept circuit has three ground pads (vssin for the input loop alone, vss2 for the second stage
 and the first stage's load returns, vss for the output stage, the bias and the substrate) and an
-RC filter from vdd to each load inductor (vd1, vd2, vd3), so the vdd bond wire carries only DC.
+RC filter from vdd to each load inductor (vd1, vd2, vd3). The filters are small (30 ohm with 3 pF
+for vd1), so below a few GHz most of each stage's RF current still returns through the vdd bond
+wire. It is their damping, with the separate grounds, that keeps K above 1.
 Rows ``k_package_high`` and ``k_package_low`` with their delta rows hold it at every corner. The
 ``kick`` bench (1 mA for 100 ps into rfin, in the package, high gain) at ff_1v1_0c, the corner of
 the lowest K, gave 325 mV pp at rfout in the 20 ns after the kick and 1.6 nV pp 150 ns later, so
@@ -158,7 +160,34 @@ at ff_1v1_0c, high gain 22.1 to 25.3 dB over the band at tt (3.2 dB of ripple), 
 or more at tt, IIP3 -20.6 dBm. Three attempts at each aim are above, and these remain missed: NF
 5.0 dB, S11 -8.5 dB, high gain at most 20 dB and 3 dB of ripple at tt, the out-of-band peak
 (27.8 dB at 3.17 GHz at tt) and IIP3 -17 dBm. Low power at 10 dB or more at tt is met. We kept the noise figure's margin to the specification's 5.5 dB ahead of them, because
-extraction adds capacitance at s1 and on the loads.
+extraction adds capacitance at s1 and on the loads. The section below has the sizes that changed
+once the core was extracted.
+
+The drawn core
+--------------
+
+The first extraction of the drawn core (Magic's netlist, every finger a device of its own) failed
+three ways in ``signoff run signoff/lna.toml``:
+
+* ``startup`` did not finish in its 5 minutes and ``iip3`` took 15. Magic writes 1363 transistors,
+  1051 of them bias-bank fingers. ``layout/merge_fingers.py`` now joins the parallel fingers of each
+  device into one instance with ``nf``, the way the schematic writes it, and keeps every extracted
+  capacitor. That leaves 78 transistors, and ``startup`` runs in 44 s. The AC figures barely move
+  (NF at ss_0v9_70c 5.62 dB merged against 5.59 dB per finger, the same K failure below). One does:
+  with every finger apart, abs(S22) in low power reached 1.007 at 10 GHz at ss_0v9_0c and
+  ss_0v9_70c, and K went negative there, while the merged netlist gives K of 670 or more. Both
+  sign-off configurations are set to the merged netlist (``extracted``).
+* K with the package was negative near 10 GHz at every corner (-0.08 to -0.50). The MIM bottom
+  plates of the vssin and vss2 caps lie over the substrate, which is vss, and couple the three
+  grounds by 0.19 pF (vss2) and 54 fF (vssin). Shorting any one of the vdd, vss, vssin or vss2
+  bond wires cured it, and a damping resistor of 3 or 10 ohm in series with the vdd decoupling did
+  not. 20 ohm res_high_po ties from vssin and from vss2 to vss (xrj1, xrj2) damp the grounds'
+  resonance and still leave them apart at 1 to 3 GHz: K 1.26 at worst (ff_1v1_0c, 3.2 GHz).
+* NF at ss_0v9_70c was 5.62 dB, now at 2.07 GHz. The 146 fF that the layout adds on dm1 pulled the
+  d1 tank and the Lg resonance down. The d1 cap went from 0.25 to 0.16 pF (5.52 dB), and M1 from
+  20 x 9 to 20 x 12 um (5.40 dB, with S11 at ff_1v1_0c at -7.8 dB). The wider M1 then put the
+  bias ratio at 10.2 %, so M1's mode step went from 30 to 20 uA and its replica's drain resistor
+  to its shortest drawable length, which gave 8.3 %.
 
 Benches
 -------

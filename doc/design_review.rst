@@ -48,8 +48,8 @@ it, and where it stands. Figures named here come from the schematic at the corne
      - A configuration of kind models alone could read PASS with the core undrawn.
      - ``signoff/lna_core.toml`` (kind analog) exists from the first landing, so DRC, LVS and
        extraction fail and stand in ``signoff/pending`` until the core is drawn.
-     - ``signoff run signoff/lna_core.toml``
-     - open: the core is not drawn, verdict OPEN
+     - ``signoff run signoff/lna_core.toml``; the planted layout fault ``layout_no_deep_nwell`` fails LVS
+     - fixed: the core is drawn, DRC clean in Magic and KLayout, LVS match, every extracted row met
    * - R5
      - medium
      - With vpw stuck at 0 V the replicas still set every current and every row passes with the
@@ -121,7 +121,7 @@ it, and where it stands. Figures named here come from the schematic at the corne
        (gain, NF, S11, K and delta at every corner), with the same benches placing the extracted
        core inside the six inductors. They fail while the core is undrawn.
      - ``signoff run signoff/lna_core.toml``
-     - fixed: the rows fail while the core is undrawn and stand in ``signoff/pending``
+     - fixed: every row of ``signoff/lna.toml`` and ``signoff/lna_core.toml`` runs on the extracted core and is met, but for the model's
    * - C1
      - high
      - In a package (1 nH on vdd, 0.5 nH on ground and on each RF port) K was negative in both
@@ -131,7 +131,7 @@ it, and where it stands. Figures named here come from the schematic at the corne
        each load inductor (vd1 to vd3). New ports vssin and vss2.
      - rows ``k_package_high``, ``k_package_low`` and their delta rows in ``signoff/lna.toml``;
        ``kick`` at ff_1v1_0c recorded in the design notes
-     - fixed: K 1.69 or more, abs(delta) 0.744 or less (ff_1v1_0c); the kick's ring decays
+     - fixed: K 1.26 or more, abs(delta) 0.735 or less, extracted (ff_1v1_0c); the kick's ring decays
    * - C2
      - high
      - The bias ratio failed at every 1.1 V crossing (up to 13.9 %), because a fixed I R drop on
@@ -139,20 +139,20 @@ it, and where it stands. Figures named here come from the schematic at the corne
      - Cascodes on M2 and M3 and their replicas; M1's replica drain a resistor drop below its
        gate, and M1 at nearly one current in both modes.
      - ``bias_ratio`` at 0.9 and 1.1 V, 0 and 70 C, every process corner (``signoff/lna_bias.toml``)
-     - fixed: 8.3 % at worst
+     - fixed: 8.3 % at worst (schematic, which the capacitance-only extraction leaves unchanged at DC)
    * - C3
      - medium
      - NF (5.33 dB) and S11 (-7.18 dB) were within 0.2 dB of their limits before extraction.
      - Margin sought on the schematic: NF 5.0 dB and S11 -8.5 dB at the worst corner were the aims.
      - ``noise_high``, ``sp_high`` at every corner, then the extracted rows
-     - in part: NF 5.34 dB and S11 -8.45 dB (schematic); the aims are missed after three recorded attempts each
+     - in part: NF 5.40 dB at ss_0v9_70c and S11 -7.81 dB at ff_1v1_0c, extracted; the aims are missed after three recorded attempts each
    * - C4
      - medium
      - High-gain S21 was 26 dB at tt with 31 dB at 1 GHz and 27 dB out of band, and IIP3 -27 dBm.
      - Gain cut after the first stage, M3's gate resonance damped, M3's current raised for
        linearity.
      - ``sp_high``, ``iip3``
-     - in part: 22.1 to 25.3 dB at tt, IIP3 -20.6 dBm; the 15 to 20 dB aim, the 3 dB ripple, the out-of-band peak (27.8 dB at 3.17 GHz) and -17 dBm are missed after three recorded attempts
+     - in part: IIP3 -20.5 dBm and low power 11 dB or more at tt, extracted; the 15 to 20 dB aim, the 3 dB ripple, the out-of-band peak and -17 dBm are missed after three recorded attempts
    * - C5
      - medium
      - ``startup`` read the low-power gain before it settled (21.18 dB against 20.32 dB).
@@ -185,3 +185,33 @@ it, and where it stands. Figures named here come from the schematic at the corne
      - The shared reader and band helpers live in ``rfmeas.common``.
      - reading
      - fixed
+   * - P1
+     - high
+     - M1's gate bias leaves the i1 pfet legs too little room at 0.9 V on slow or cold silicon, so
+       M1 runs below its current there.
+     - None in the circuit yet; M1's current was kept for the match and the noise figure.
+     - ``bias_bank_dc`` row ``bank_headroom`` in ``make crossings``
+     - open: 42 to 46 mV against 56 mV at fs_0v9_0c, ss_0v9_0c and ss_0v9_0c_lowrc, listed in ``signoff/pending``; every LNA row is met there
+   * - P2
+     - high
+     - M1's bias ratio cannot hold 10 %, because Ls's resistance lifts M1's source and the replica's
+       drain does not follow the supply.
+     - None needed: M1's replica takes its source from s1 (R3), and rfin is DC-blocked, so a
+       shorted rfin does not bypass Ls.
+     - ``bias_ratio`` at 0.9 and 1.1 V, 0 and 70 C, rfin open, on 50 ohm and shorted
+     - not seen: 8.3 % at worst (ff at 1.1 V and 70 C)
+   * - P3
+     - medium
+     - The supply filters (30 ohm with 3 pF for vd1) take little RF current off the vdd bond wire
+       below about 1.8 GHz, so the plan's claim that the bond wire carries only DC is false.
+     - The claim is withdrawn from the cells and notes. Stability rests on the separate grounds,
+       the filters' damping and the ground ties, and is shown by the package rows.
+     - ``k_package_high``, ``k_package_low`` and their delta rows, 0.1 to 10 GHz, extracted
+     - fixed in the text; K 1.26 or more
+   * - P4
+     - low
+     - A later mixer sharing vpw would put its ripple on M1's body, and through gmb onto rfin
+       (about -21 dB from vpw to rfin, by the reviewer's hand estimate).
+     - Each consumer of vpw gets its own divider tap and RC when the mixer lands.
+     - none yet
+     - open, for the mixer
