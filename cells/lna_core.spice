@@ -7,12 +7,12 @@
 * With one shared ground, the bond wire's voltage from M3's current reached M1's gate and M2's
 * source and the LNA oscillated near 1 GHz in its package.
 
-* ground ties, 20 ohm from vssin and from vss2 to vss
+* ground ties, 40 ohm from vssin and from vss2 to vss
 * The three grounds couple through the substrate under their MIM plates (about 0.2 pF in the
 * extraction). Left apart, that coupling and the bond wires made K negative near 10 GHz in the
 * package. The ties damp it and still leave the grounds apart at 1 to 3 GHz.
-xrj1 vssin vss vss sky130_fd_pr__res_high_po w=30 l=0.51
-xrj2 vss2 vss vss sky130_fd_pr__res_high_po w=30 l=0.51
+xrj1 vssin vss vss sky130_fd_pr__res_high_po w=30 l=2.4
+xrj2 vss2 vss vss sky130_fd_pr__res_high_po w=30 l=2.4
 
 * input dc block, 12 pF
 xcin rfin s1 sky130_fd_pr__cap_mim_m3_1 w=77.46 l=77.46

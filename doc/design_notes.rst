@@ -181,8 +181,11 @@ three ways in ``signoff run signoff/lna.toml``:
   plates of the vssin and vss2 caps lie over the substrate, which is vss, and couple the three
   grounds by 0.19 pF (vss2) and 54 fF (vssin). Shorting any one of the vdd, vss, vssin or vss2
   bond wires cured it, and a damping resistor of 3 or 10 ohm in series with the vdd decoupling did
-  not. 20 ohm res_high_po ties from vssin and from vss2 to vss (xrj1, xrj2) damp the grounds'
-  resonance and still leave them apart at 1 to 3 GHz: K 1.26 at worst (ff_1v1_0c, 3.2 GHz).
+  not. res_high_po ties from vssin and from vss2 to vss (xrj1, xrj2) damp the grounds' resonance.
+  At 10 ohm K was 1.06 at worst, at 20 ohm 1.57 (extracted, ff_1v1_0c, near 3.2 GHz). 20 ohm then
+  left the schematic, which lacks the coupling, at K 0.54 near 2 GHz at ff_1v1_0c, because the tie
+  couples the grounds that the separate pads keep apart. 40 ohm holds both: K 1.19 on the
+  schematic and 1.36 extracted at ff_1v1_0c.
 * NF at ss_0v9_70c was 5.62 dB, now at 2.07 GHz. The 146 fF that the layout adds on dm1 pulled the
   d1 tank and the Lg resonance down. The d1 cap went from 0.25 to 0.16 pF (5.52 dB), and M1 from
   20 x 9 to 20 x 12 um (5.40 dB, with S11 at ff_1v1_0c at -7.8 dB). The wider M1 then put the

@@ -529,7 +529,8 @@ def lna_core():
 
     # ground ties to the ring, under the vssin plate's corner and beside the vss2 line
     for name, x, stack in (("xrj1", 52.0, plate_x + 0.2), ("xrj2", 140.0, ground[0] + 0.2)):
-        ground_pad, ring_pad = poly(name, x, 265.5)
+        # the upper pad stays under the ring, so a longer tie grows downwards
+        ground_pad, ring_pad = poly(name, x, 265.99 - netlist.devices[name]["l"])
         y, half = ground_pad[1], netlist.devices[name]["w"] / 2 - 0.05
         rect(cell, "met1", min(x, stack), y - 1.0, max(x, stack + 1.6), y + 1.0)
         via_stack(cell, stack, y - 1.0, stack + 1.6, y + 1.0, "met1", "met3")
