@@ -107,8 +107,8 @@ for vd1), so below a few GHz most of each stage's RF current still returns throu
 wire. It is their damping, with the separate grounds, that keeps K above 1.
 Rows ``k_package_high`` and ``k_package_low`` with their delta rows hold it at every corner. The
 ``kick`` bench (1 mA for 100 ps into rfin, in the package, high gain) at ff_1v1_0c, the corner of
-the lowest K, gave 325 mV pp at rfout in the 20 ns after the kick and 1.6 nV pp 150 ns later, so
-the ring decays (``signoff sim signoff/lna.toml kick --corner ff_1v1_0c``, schematic).
+the lowest K, gave 318 mV pp at rfout in the 20 ns after the kick and 2.4 nV pp 150 ns later, so
+the ring decays (``signoff sim signoff/lna.toml kick --corner ff_1v1_0c``, extracted core).
 
 Bias ratio over supply
 ----------------------
