@@ -152,7 +152,7 @@ it, and where it stands. Figures named here come from the schematic at the corne
      - Gain cut after the first stage, M3's gate resonance damped, M3's current raised for
        linearity.
      - ``sp_high``, ``iip3``
-     - in part: IIP3 -20.5 dBm and low power 11 dB or more at tt, extracted; the 15 to 20 dB aim, the 3 dB ripple, the out-of-band peak and -17 dBm are missed after three recorded attempts
+     - in part, extracted at tt: 21.7 to 24.2 dB (2.5 dB of ripple), low power 11.2 dB or more, IIP3 -20.5 dBm; the 15 to 20 dB aim, the out-of-band peak (25.9 dB at 3.0 GHz) and -17 dBm are missed after three recorded attempts
    * - C5
      - medium
      - ``startup`` read the low-power gain before it settled (21.18 dB against 20.32 dB).

@@ -9,26 +9,31 @@ bias legs working at 0.9 V on slow silicon. The topology follows *Simulation of 
 CMOS LNA Design Using Forward Body Bias* (section 2).
 
 The circuit is a set of hand-written SPICE subcircuits in `cells/`, sized from gm/ID tables that
-`rfmeas.gmid` builds from ngspice sweeps with the body bias as one axis. The six inductors are
-lumped models with Q = 10 at 1.6 GHz and stay outside the core, which is not drawn yet.
+`rfmeas.gmid` builds from ngspice sweeps with the body bias as one axis. M2 and M3 are cascoded by
+low-threshold devices, and each replica has a matching cascode, so the mirrors hold over the
+supply range. The LNA has three ground pads and a filtered supply for each load inductor, so it
+stays stable behind its bond wires. The core is drawn by `layout/lna_core.py` (gdstk) and signed
+off extracted. The six inductors are lumped models with Q = 10 at 1.6 GHz and stay outside the
+core.
 
 ## Block diagram
 
 ```
-             vdd              vdd                 vdd
-              |                |                   |
-          L1 35n           L2 9n               L3 2n        lumped, Q = 10 at 1.6 GHz
-              |                |                   |
-             R1 40            R2 150              R3 80     res_high_po, in the core
-        Cin   |   C1    Lg     |    C2     Lb      |   Cout
- rfin --||--+-M1 --||--LLLL-- M2 --||--LLLL------ M3 --||-- rfout
-            | | gate: replica  | gate: replica      | gate: replica
-         Ls 24n  cg_stage       cs_stage (xcs1)     cs_stage (xcs2)
-            |
-           vss
+         vdd -R- vd1           vdd -R- vd2              vdd -R- vd3      RC-filtered stage supplies
+              |                     |                        |
+          L1 40n               L2 13n                    L3 4.9n         lumped, Q = 10 at 1.6 GHz
+              |                     |                        |
+             R1 40                 R2 285                   R3 30        res_high_po, in the core
+        Cin   |   C1    Lg          |   C2     Lb            |   Cout
+ rfin --||--+-M1 --||--LLLL--- M2 over lvt cascode --||--LLLL-- M3 over lvt cascode --||-- rfout
+            | | gate: replica       | gate: replica + cascode   | gate: replica + cascode
+         Ls 34.5n  cg_stage         cs_stage2 (xcs1)            cs_stage3 (xcs2)
+            |       (vssin)          (vss2)                      (vss)
+          vssin
 
- ibias (20 uA in) --> bias_bank --> i1 i2 i3 --> replica diodes (1/20 of M1, M2, M3)
+ ibias (20 uA in) --> bias_bank --> i1 i2 i3 --> replicas (1/20 of M1, M2, M3)
  mode ---------------> bias_bank --> i_bb --> bbgen --> vpw ==(0 V outside)== pw --> RC --> stage wells
+ vssin -40 ohm- vss -40 ohm- vss2                                           ground ties in the core
 ```
 
 ## Ports
@@ -41,76 +46,103 @@ lumped models with Q = 10 at 1.6 GHz and stay outside the core, which is not dra
 | ibias | in | 20 uA reference current, sunk from the same vdd |
 | vpw | out | p-well bias from the generator |
 | pw | in | p-well feed of every RF stage; the application joins it to vpw |
-| vdd, vss | supply | 0.9 to 1.1 V, 0 to 70 C |
+| vdd | supply | 0.9 to 1.1 V, 0 to 70 C |
+| vss | ground | output stage, bias, substrate |
+| vssin | ground | input stage alone, its own pad and bond wire |
+| vss2 | ground | second stage and the first stage's load returns, its own pad and bond wire |
+
+The package model of the benches (`benches/package.spice`) puts 1 nH in vdd, 0.5 nH in each of the
+three ground pads and 0.5 nH in each RF port.
 
 ## Results
 
-Every figure below is from the schematic. Typical figures are from `make results`
-(`signoff sim signoff/lna.toml BENCH --corner tt_1v0_27c` for each bench); worst-corner figures are
-from `signoff run signoff/lna.toml`, the run that CI makes, over the five corners of the
-specification. Nothing has been extracted yet.
+Figures come from two views. "Schematic" is `signoff sim signoff/lna.toml BENCH --schematic` over
+the five corners. "Extracted" is the drawn core, extracted by Magic with capacitance, with each
+device's parallel fingers merged into one instance (`layout/merge_fingers.py`), inside its lumped
+inductors: the typical column is from `make results`, the worst from `signoff run
+signoff/lna.toml`, the run that CI makes. The bias ratio is a DC figure and is judged on the
+schematic (`signoff run signoff/lna_bias.toml`), since a capacitance-only extraction leaves the
+operating point unchanged.
 
-| figure | limit | tt_1v0_27c | worst over corners |
-|---|---|---|---|
-| S21, high gain, 0.8 to 2.5 GHz | 9 dB min | 25.97 dB | 24.17 dB (ss_0v9_70c) |
-| S21, low power, 0.8 to 2.5 GHz | 6 dB min | 17.64 dB | 15.66 dB (ss_0v9_70c) |
-| NF, high gain, 0.8 to 2.5 GHz | 5.5 dB max | 4.38 dB | 5.33 dB (ss_0v9_70c) |
-| S11, high gain | -7 dB max | -8.08 dB | -7.18 dB (ff_1v1_0c) |
-| S11, low power | -7 dB max | -12.11 dB | -10.63 dB (ff_1v1_0c) |
-| S21 at 1.6 GHz, 40 mismatch samples | 8 dB min each | | 27.30 dB lowest (ss_0v9_0c) |
-| body junction current | 100 uA max | | 0.011 uA (ff_1v1_70c) |
-| supply power, high gain | 12 mW max | 7.16 mW | |
-| supply power, low power | 5 mW max | 4.05 mW | |
-| Rollett K, 0.1 to 10 GHz, high gain / low power | 1 min | 20.5 / 53.1 | 13.5 / 30.7 (ff_1v1_0c) |
-| abs(delta), 0.1 to 10 GHz, high gain / low power | 1 max | 0.83 / 0.82 | 0.88 / 0.87 (ff_1v1_0c) |
-| start-up, gain of a 1.6 GHz tone, high gain / low power | 9 / 6 dB min | 28.0 / 20.3 dB | 25.2 / 18.1 dB (ss_0v9_70c) |
-| p-well bias vpw | 0.15 to 0.30 V | 0.258 V | 0.241 to 0.271 V |
-| IIP3 at 1.6 GHz, stretch | -12 dBm min | -27.2 dBm (missed) | |
-| NF, stretch | 4.5 dB max | 4.38 dB | |
-| bias ratio, own row | 10 % max | 8.0 % | 13.9 % (ff_1v1_0c, missed) |
-| model against extracted gain | 1 dB max | not built | |
+| figure | limit | tt, schematic | tt, extracted | worst, schematic | worst, extracted |
+|---|---|---|---|---|---|
+| S21, high gain, 0.8 to 2.5 GHz | 9 dB min | 21.91 dB | 21.72 dB | 18.74 dB (ss_0v9_70c) | 17.70 dB (ss_0v9_70c) |
+| S21, low power, 0.8 to 2.5 GHz | 6 dB min | 11.40 dB | 11.22 dB | 7.68 dB (ff_1v1_70c) | 7.61 dB (ff_1v1_70c) |
+| NF, high gain, 0.8 to 2.5 GHz | 5.5 dB max | 4.26 dB | 4.41 dB | 5.11 dB (ss_0v9_70c) | 5.40 dB (ss_0v9_70c) |
+| S11, high gain | -7 dB max | -8.31 dB | -8.44 dB | -7.65 dB (ff_1v1_0c) | -7.81 dB (ff_1v1_0c) |
+| S11, low power | -7 dB max | -9.05 dB | -9.16 dB | -8.29 dB (ff_1v1_0c) | -8.46 dB (ff_1v1_0c) |
+| S21 at 1.6 GHz, 40 mismatch samples | 8 dB min each | | | 21.86 dB lowest (ss_0v9_0c) | 20.16 dB lowest (ss_0v9_0c) |
+| body junction current, clamp included | 100 uA max | | | 0.021 uA (ff_1v1_70c) | 0.065 uA (ff_1v1_70c) |
+| supply power, high gain | 12 mW max | 8.34 mW | 8.34 mW | | |
+| supply power, low power | 5 mW max | 4.80 mW | 4.80 mW | | |
+| Rollett K, 0.1 to 10 GHz, high gain / low power | 1 min | 262 / 1146 | 302 / 902 | 254 / 781 (ss_0v9_0c) | 229 / 673 (ff_1v1_0c) |
+| abs(delta), 0.1 to 10 GHz, high gain / low power | 1 max | 0.72 / 0.72 | 0.71 / 0.71 | 0.75 / 0.74 (ff_1v1_0c) | 0.74 / 0.73 (ff_1v1_0c) |
+| K in the package, high gain / low power, own rows | 1 min | 1.81 / 4.68 | 1.65 / 3.53 | 1.19 / 4.09 (ff_1v1_0c) | 1.36 (ff_1v1_0c) / 3.46 (ff_1v1_70c) |
+| abs(delta) in the package, high gain / low power, own rows | 1 max | 0.72 / 0.72 | 0.71 / 0.71 | 0.75 / 0.74 (ff_1v1_0c) | 0.74 / 0.73 (ff_1v1_0c) |
+| start-up, gain of a 1.6 GHz tone, high gain / low power | 9 / 6 dB min | 23.80 / 13.32 dB | 22.07 / 11.41 dB | 19.39 (ss_0v9_70c) / 10.83 dB (ff_1v1_70c) | 17.71 (ss_0v9_70c) / 8.88 dB (ff_1v1_70c) |
+| p-well bias vpw, own row | 0.15 to 0.30 V | 0.258 V | 0.258 V | 0.241 to 0.273 V | 0.241 to 0.273 V |
+| bias ratio, 0.9 and 1.1 V, 0 and 70 C, own row | 10 % max | | | 8.3 % (ff, 1.1 V, 70 C) | |
+| IIP3 at 1.6 GHz, stretch | -12 dBm min | -21.8 dBm (missed) | -20.5 dBm (missed) | | |
+| NF, stretch | 4.5 dB max | 4.26 dB | 4.41 dB | | |
+| model against extracted gain | 1 dB max | not built | | | |
 
-The S21 drop from high gain to low power is 8.2 dB at 1.6 GHz and 7.5 to 8.5 dB over the band at
-tt_1v0_27c (`sp_high`). Against the budget of 18 dB high gain and 11 dB low power at typical, both
-modes have about 7 dB more gain than aimed at. The extra gain is why the stretch IIP3 is
--27.2 dBm, well short of -12 dBm.
+The core measures 373 by 282 um (105,090 um2, `signoff run signoff/lna_core.toml`). It is clean in
+Magic's and KLayout's DRC and matches its schematic in netgen.
 
-![S-parameters at tt_1v0_27c](doc/lna_sparams_tt.png)
+![Layout of lna_core](doc/lna_core_layout.png)
 
-![Noise figure at tt_1v0_27c](doc/lna_noise_tt.png)
+The S21 drop from high gain to low power is 10.7 dB at 1.6 GHz at tt. High gain at tt is 21.7 to
+24.2 dB over the band (extracted), with a peak of 25.9 dB near 3.0 GHz above it, and IIP3 is
+-20.5 dBm. The aims of 15 to 20 dB, no out-of-band peak above the band's gain and -17 dBm were
+missed after the attempts recorded in `doc/design_notes.rst`, where the noise figure's margin to
+5.5 dB was kept ahead of them. The
+crossings of the specification's ranges are recorded in `doc/sweeps.rst`.
+
+![S-parameters at tt_1v0_27c, extracted core](doc/lna_sparams_tt.png)
+
+![Noise figure at tt_1v0_27c, extracted core](doc/lna_noise_tt.png)
 
 ## Running it
 
-A fresh machine of this project's kind has ngspice, the SKY130 kit under `$PDK_ROOT` and the
-project's sign-off command, `signoff`. Both commands below make a Python venv in `build/venv` first
-and install the project with numpy, scipy, scikit-rf, matplotlib, gdstk and pytest from PyPI.
+A fresh machine of this project's kind has ngspice, Magic, netgen, KLayout, the SKY130 kit under
+`$PDK_ROOT` and the project's sign-off command, `signoff`. Every command below makes a Python venv
+in `build/venv` first and installs the project with numpy, scipy, scikit-rf, matplotlib, gdstk and
+pytest from PyPI.
 
 ```
-make results   # gm/ID tables, every bench at tt_1v0_27c, the table of results and the plots
-make test      # gm/ID tables, pytest, signoff run on every configuration, then signoff/pending
+make layout      # build/gds/lna_core.gds from layout/lna_core.py
+make extracted   # Magic's extraction of the core, its fingers merged
+make results     # gm/ID tables, every bench at tt_1v0_27c on the extracted core, the table and plots
+make test        # gm/ID tables, pytest, signoff run on every configuration, then signoff/pending
 ```
 
-Two longer sweeps, `make mismatch` (300 mismatch samples at ss_0v9_0c) and `make vpw-sweep` (body
-current against a forced well bias at ff_1v1_70c), are recorded in `doc/sweeps.rst`.
+Longer runs are recorded in `doc/sweeps.rst`: `make mismatch` (300 mismatch samples at
+ss_0v9_0c), `make vpw-sweep` (body current against a forced well bias at ff_1v1_70c) and
+`make crossings` (every block's shortest bench at eleven crossings of process, passives, supply and
+temperature, schematic). `signoff sim signoff/lna.toml kick --corner ff_1v1_0c` kicks the
+packaged LNA and prints how the ring decays.
 
 `signoff` is a tool that this project needs and does not contain. Its last line is the verdict,
-and only SIGNOFF PASS is signed off. Today both configurations end SIGNOFF OPEN: everything that
-fails is listed in `signoff/pending`, which `make test` prints. The core is not drawn, so its DRC,
-LVS, extraction and the rows bound on the extracted core are open, and so are the model and the
-bias-ratio row at the fast corners.
+and only SIGNOFF PASS is signed off. Today `signoff/lna_core.toml` and `signoff/lna_bias.toml` end
+SIGNOFF PASS, and `signoff/lna.toml` ends SIGNOFF OPEN because the model and its row are not built.
+Everything open is listed in `signoff/pending`, which `make test` prints, together with the two
+rows of the bias bank's block bench that the crossings miss.
 
 | configuration | kind | what it judges |
 |---|---|---|
-| `signoff/lna.toml` | models | every locked row on the schematic, the project rows `body_bias` and `bias_ratio`, the planted fault |
-| `signoff/lna_core.toml` | analog | DRC, LVS and extraction of the core, and the gain, NF, S11 and stability rows on the extracted core |
+| `signoff/lna.toml` | models | every locked row and the project rows `body_bias` and the package K and delta, on the extracted core |
+| `signoff/lna_core.toml` | analog | DRC, LVS and extraction of the core, the gain, NF, S11 and stability rows on the extracted core, the area, the planted layout fault |
+| `signoff/lna_bias.toml` | models | the bias ratio and `body_bias` on the schematic, and the planted circuit fault |
+| `benches/crossings.toml` | models | the crossings, by hand with `make crossings`, not in CI |
 
 ## Where things are
 
 | folder | contents |
 |---|---|
-| `cells/` | one subcircuit a block: `lna`, `lna_core`, `cg_stage`, `cs_stage`, `bbgen`, `bias_bank`, `ind_q10` |
-| `benches/` | the ngspice decks of the sign-off rows, two block testbenches, and the results table script |
+| `cells/` | one subcircuit a block: `lna`, `lna_core`, `cg_stage`, `cs_stage2`, `cs_stage3`, `bbgen`, `bias_bank`, `ind_q10` |
+| `benches/` | the ngspice decks of the sign-off rows, the package model, block testbenches, the crossings configuration and the results table script |
+| `layout/` | the gdstk script of the core, its device drawing, the finger merge of the extraction and the layout picture |
 | `rfmeas/` | S-parameters, stability, noise figure, two-tone IIP3 and gm/ID tables |
 | `signoff/` | configurations, the copy of the locked limits, `pending` |
-| `tests/` | pytest, with `cases/` and the planted fault in `faults/` |
-| `doc/` | `design_review.rst`, `design_notes.rst` and the plots (made by `doc/plots.py`) |
+| `tests/` | pytest, with `cases/` and the planted faults in `faults/` |
+| `doc/` | `design_review.rst`, `design_notes.rst`, `sweeps.rst` and the plots (made by `doc/plots.py` and `layout/plot.py`) |
