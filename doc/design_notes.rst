@@ -192,6 +192,28 @@ three ways in ``signoff run signoff/lna.toml``:
   bias ratio at 10.2 %, so M1's mode step went from 30 to 20 uA and its replica's drain resistor
   to its shortest drawable length, which gave 8.3 %.
 
+Bias bank at the crossings
+--------------------------
+
+``make crossings`` leaves two rows of the bias bank's block bench missed. Each had three attempts,
+made with ``signoff sim benches/crossings.toml bias_bank_dc`` on the schematic, and stands in
+``signoff/pending`` with its best figure.
+
+The i1 legs' headroom at fs_0v9_0c (56 mV wanted) is short because M1's replica node sits at M1's
+VGS plus the 90 mV that M1's current drops across Ls's loss.
+
+#. M1 from 20 x 9 to 20 x 12 um, kept for the noise figure: 35 to 42 mV.
+#. The i1 legs and the reference leg at L = 0.15 um: 43 mV.
+#. M1 at 20 x 16 um: 50 mV, but S11 at ff_1v1_0c rose to -6.94 dB on the schematic, past the
+   specification's -7 dB, so it was not kept.
+
+The legs' start-up error 0.3 us after the supply ramp (1 % wanted) is 2.0 % at ss_0v9_0c.
+
+#. Loop compensation cap from 1.25 to 0.65 pF: 3.5 %.
+#. Zero resistor doubled: 2.2 %.
+#. Compensation cap at 2 pF: 0.57 % at ss_0v9_0c, but still 1.13 and 1.19 % at ff_1v1_0c_highrc
+   and ss_1v1_0c, so the row would stay missed, and it was not kept.
+
 Benches
 -------
 
