@@ -34,7 +34,7 @@ build/gds/lna_core.gds: layout/lna_core.py layout/devices.py $(wildcard cells/*.
 # instance, which the transient benches need to finish in minutes; every capacitor is kept
 extracted: build/extracted/lna_core_merged.spice
 
-build/extracted/lna_core_merged.spice: build/gds/lna_core.gds layout/merge_fingers.py
+build/extracted/lna_core_merged.spice: build/gds/lna_core.gds layout/extract.toml layout/merge_fingers.py
 	signoff extract layout/extract.toml lna_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/lna_core.spice $@
 
@@ -64,10 +64,10 @@ test: tables pytest signoff
 	@cat signoff/pending
 
 # longer sweeps, recorded in doc/sweeps.rst
-mismatch: venv
+mismatch: extracted
 	signoff sim signoff/lna.toml gain_1g6 --corner ss_0v9_0c --samples 300
 
-vpw-sweep: venv
+vpw-sweep: extracted
 	signoff sim signoff/lna.toml vpw_sweep --corner ff_1v1_70c
 
 # The crossings are kept out of test because they are run once by hand before the corners close.
