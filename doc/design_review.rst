@@ -28,14 +28,14 @@ it, and where it stands. Figures named here come from the schematic at the corne
      - Every gain is S21 between 50 ohm ports. M3 keeps more low-power current than M2. The drop
        between modes is printed by ``sp_high``.
      - ``sp_high``, ``sp_low`` at every corner
-     - fixed: low power 8.6 dB at worst (ff_1v1_70c), high gain 18.2 dB at worst (ss_0v9_70c), drop 9.9 dB at 1.6 GHz (tt)
+     - fixed, extracted: low power 7.61 dB at worst (ff_1v1_70c), high gain 17.70 dB at worst (ss_0v9_70c), drop 10.7 dB at 1.6 GHz (tt)
    * - R2
      - high
      - Replicas at 1/40 gave a 7 to 12% stage current error and a gain sigma near 0.8 dB, so all
        40 mismatch samples passing was unlikely.
      - Replicas are 1/20 of their RF device, in whole fingers of the RF finger width.
      - ``gain_1g6``, 40 samples at ss_0v9_0c, and ``make mismatch``
-     - fixed: lowest of 40 samples 27.3 dB; ``make mismatch`` (300 samples) lowest 27.1 dB, sigma 0.32 dB
+     - fixed, extracted: lowest of 40 samples 20.16 dB; ``make mismatch`` (300 samples) lowest 19.91 dB, sigma 0.22 dB
    * - R3
      - high
      - M1's current through Ls lifts its source above a grounded replica's, and a DC-coupled rfin
@@ -56,7 +56,7 @@ it, and where it stands. Figures named here come from the schematic at the corne
        technique dead.
      - Project row ``body_bias`` holds ``startup.vpw_v`` between 0.15 and 0.30 V at every corner.
      - ``body_bias``; planted fault ``bbgen_tap_short``
-     - fixed: vpw 0.241 to 0.271 V; the planted fault fails the row
+     - fixed: vpw 0.241 to 0.273 V, extracted; the planted fault fails the row in ``signoff/lna_bias.toml``
    * - R6
      - medium
      - A diode replica sits at VDS = VGS while its RF device sits near vdd, so channel-length
@@ -71,7 +71,7 @@ it, and where it stands. Figures named here come from the schematic at the corne
      - A p-well bias of 0.40 to 0.45 V lies beyond the VBS range of the nfet_01v8 model.
      - vpw is held between 0.15 and 0.30 V.
      - ``body_bias`` at every corner
-     - fixed: vpw at most 0.271 V
+     - fixed: vpw at most 0.273 V, extracted
    * - R8
      - medium
      - A kit diode clamp rises in current more slowly with temperature than the BSIM junctions of
@@ -79,14 +79,14 @@ it, and where it stands. Figures named here come from the schematic at the corne
      - vpw is a res_high_po fraction of a replica's VGS. The clamp is an nfet_01v8 source junction
        fed through its own resistor.
      - ``ibody`` at ff_1v1_70c, ``make vpw-sweep``
-     - fixed: 0.021 uA at ff_1v1_70c, the clamp included (case C6)
+     - fixed: 0.065 uA at ff_1v1_70c, extracted, the clamp included (case C6)
    * - R9
      - medium
      - A common-gate load of 224 ohm made the 4 Rs / RL term alone 0.6 to 0.9, so NF did not close
        at 70 C.
      - The common-gate load is a large L1 with a small series resistor.
      - ``noise_high`` at every corner, largest contributions printed
-     - fixed: NF 4.44 dB (tt) and 5.34 dB at worst (ss_0v9_70c)
+     - fixed, extracted: NF 4.41 dB (tt) and 5.40 dB at worst (ss_0v9_70c)
    * - R10
      - medium
      - The core had no port on the wells, so body current could not be measured on the
@@ -106,13 +106,13 @@ it, and where it stands. Figures named here come from the schematic at the corne
      - M3 limits the stretch IIP3 to about -14 dBm.
      - No change to the limit. The row stays printed with its figure.
      - ``iip3`` with a check of the 3:1 slope
-     - open: -20.6 dBm at tt, printed as a missed stretch row; the Lb resonance into M3's gate set it (case C4)
+     - open: -20.5 dBm at tt, extracted, printed as a missed stretch row; the Lb resonance into M3's gate set it (case C4)
    * - R13
      - low
      - A start-up transient with a slow bias network took 30 to 80 minutes.
      - Bias and well time constants of 0.1 us or less, and the tone starts after the bias settles.
      - ``startup`` run time in the CI log
-     - fixed: about 20 s a corner
+     - fixed: about 45 s a corner on the extracted core
    * - S1
      - high
      - Every binding row was judged in the kind-models configuration, where schematics are
@@ -131,7 +131,7 @@ it, and where it stands. Figures named here come from the schematic at the corne
        each load inductor (vd1 to vd3). New ports vssin and vss2.
      - rows ``k_package_high``, ``k_package_low`` and their delta rows in ``signoff/lna.toml``;
        ``kick`` at ff_1v1_0c recorded in the design notes
-     - fixed: K 1.26 or more, abs(delta) 0.735 or less, extracted (ff_1v1_0c); the kick's ring decays
+     - fixed: K 1.36 or more, abs(delta) 0.735 or less, extracted (ff_1v1_0c); the kick's ring decays
    * - C2
      - high
      - The bias ratio failed at every 1.1 V crossing (up to 13.9 %), because a fixed I R drop on
@@ -158,7 +158,7 @@ it, and where it stands. Figures named here come from the schematic at the corne
      - ``startup`` read the low-power gain before it settled (21.18 dB against 20.32 dB).
      - The low-power window starts 1 us after the mode pin falls.
      - ``startup`` at every corner
-     - fixed: 14.03 dB against 14.03 dB from ``sp_low`` at 1.6 GHz (ss_0v9_0c), 13.81 against 13.80 dB (ff_1v1_0c)
+     - fixed, extracted: 12.66 dB against 12.65 dB from ``sp_low`` at 1.6 GHz (ss_0v9_0c), 12.03 against 12.02 dB (ff_1v1_0c)
    * - C6
      - low
      - ``ibody`` left out the clamp's junction current.
@@ -207,7 +207,7 @@ it, and where it stands. Figures named here come from the schematic at the corne
      - The claim is withdrawn from the cells and notes. Stability rests on the separate grounds,
        the filters' damping and the ground ties, and is shown by the package rows.
      - ``k_package_high``, ``k_package_low`` and their delta rows, 0.1 to 10 GHz, extracted
-     - fixed in the text; K 1.26 or more
+     - fixed in the text; K 1.36 or more, extracted
    * - P4
      - low
      - A later mixer sharing vpw would put its ripple on M1's body, and through gmb onto rfin
