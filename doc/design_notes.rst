@@ -155,7 +155,7 @@ the schematic at tt_1v0_27c, ss_0v9_70c and ff_1v1_0c. What we found:
 * De-Q'ing M2's gate (1 kOhm) or loading M2's drain more (0.8 pF) pulled the peak near 3 GHz
   below the band's gain, but raised NF at ss_0v9_70c to 5.8 and 6.0 dB.
 
-What stands (``signoff run signoff/lna.toml``, schematic): NF 5.34 dB at ss_0v9_70c, S11 -8.45 dB
+What stood before the core was drawn (``signoff run signoff/lna.toml`` on the schematic): NF 5.34 dB at ss_0v9_70c, S11 -8.45 dB
 at ff_1v1_0c, high gain 22.1 to 25.3 dB over the band at tt (3.2 dB of ripple), low power 12.3 dB
 or more at tt, IIP3 -20.6 dBm. Three attempts at each aim are above, and these remain missed: NF
 5.0 dB, S11 -8.5 dB, high gain at most 20 dB and 3 dB of ripple at tt, the out-of-band peak
