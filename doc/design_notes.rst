@@ -185,7 +185,8 @@ three ways in ``signoff run signoff/lna.toml``:
   At 10 ohm K was 1.06 at worst, at 20 ohm 1.57 (extracted, ff_1v1_0c, near 3.2 GHz). 20 ohm then
   left the schematic, which lacks the coupling, at K 0.54 near 2 GHz at ff_1v1_0c, because the tie
   couples the grounds that the separate pads keep apart. 40 ohm holds both: K 1.19 on the
-  schematic and 1.36 extracted at ff_1v1_0c.
+  schematic and 1.36 extracted at ff_1v1_0c (1.34 once the finger merge put each mirrored
+  finger's junctions on the right nets).
 * NF at ss_0v9_70c was 5.62 dB, now at 2.07 GHz. The 146 fF that the layout adds on dm1 pulled the
   d1 tank and the Lg resonance down. The d1 cap went from 0.25 to 0.16 pF (5.52 dB), and M1 from
   20 x 9 to 20 x 12 um (5.40 dB, with S11 at ff_1v1_0c at -7.8 dB). The wider M1 then put the

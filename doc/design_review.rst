@@ -28,14 +28,14 @@ it, and where it stands. Figures named here come from the schematic at the corne
      - Every gain is S21 between 50 ohm ports. M3 keeps more low-power current than M2. The drop
        between modes is printed by ``sp_high``.
      - ``sp_high``, ``sp_low`` at every corner
-     - fixed, extracted: low power 7.61 dB at worst (ff_1v1_70c), high gain 17.70 dB at worst (ss_0v9_70c), drop 10.7 dB at 1.6 GHz (tt)
+     - fixed, extracted: low power 7.59 dB at worst (ff_1v1_70c), high gain 17.68 dB at worst (ss_0v9_70c), drop 10.7 dB at 1.6 GHz (tt)
    * - R2
      - high
      - Replicas at 1/40 gave a 7 to 12% stage current error and a gain sigma near 0.8 dB, so all
        40 mismatch samples passing was unlikely.
      - Replicas are 1/20 of their RF device, in whole fingers of the RF finger width.
      - ``gain_1g6``, 40 samples at ss_0v9_0c, and ``make mismatch``
-     - fixed, extracted: lowest of 40 samples 20.16 dB; ``make mismatch`` (300 samples) lowest 19.91 dB, sigma 0.22 dB
+     - fixed, extracted: lowest of 40 samples 20.15 dB; ``make mismatch`` (300 samples) lowest 19.91 dB, sigma 0.22 dB
    * - R3
      - high
      - M1's current through Ls lifts its source above a grounded replica's, and a DC-coupled rfin
@@ -79,14 +79,14 @@ it, and where it stands. Figures named here come from the schematic at the corne
      - vpw is a res_high_po fraction of a replica's VGS. The clamp is an nfet_01v8 source junction
        fed through its own resistor.
      - ``ibody`` at ff_1v1_70c, ``make vpw-sweep``
-     - fixed: 0.065 uA at ff_1v1_70c, extracted, the clamp included (case C6)
+     - fixed: 0.063 uA at ff_1v1_70c, extracted, the clamp included (case C6)
    * - R9
      - medium
      - A common-gate load of 224 ohm made the 4 Rs / RL term alone 0.6 to 0.9, so NF did not close
        at 70 C.
      - The common-gate load is a large L1 with a small series resistor.
      - ``noise_high`` at every corner, largest contributions printed
-     - fixed, extracted: NF 4.41 dB (tt) and 5.40 dB at worst (ss_0v9_70c)
+     - fixed, extracted: NF 4.41 dB (tt) and 5.41 dB at worst (ss_0v9_70c)
    * - R10
      - medium
      - The core had no port on the wells, so body current could not be measured on the
@@ -131,7 +131,7 @@ it, and where it stands. Figures named here come from the schematic at the corne
        each load inductor (vd1 to vd3). New ports vssin and vss2.
      - rows ``k_package_high``, ``k_package_low`` and their delta rows in ``signoff/lna.toml``;
        ``kick`` at ff_1v1_0c recorded in the design notes
-     - fixed: K 1.36 or more, abs(delta) 0.735 or less, extracted (ff_1v1_0c); the kick's ring decays
+     - fixed: K 1.34 or more, abs(delta) 0.735 or less, extracted (ff_1v1_0c); the kick's ring decays
    * - C2
      - high
      - The bias ratio failed at every 1.1 V crossing (up to 13.9 %), because a fixed I R drop on
@@ -145,7 +145,7 @@ it, and where it stands. Figures named here come from the schematic at the corne
      - NF (5.33 dB) and S11 (-7.18 dB) were within 0.2 dB of their limits before extraction.
      - Margin sought on the schematic: NF 5.0 dB and S11 -8.5 dB at the worst corner were the aims.
      - ``noise_high``, ``sp_high`` at every corner, then the extracted rows
-     - in part: NF 5.40 dB at ss_0v9_70c and S11 -7.81 dB at ff_1v1_0c, extracted; the aims are missed after three recorded attempts each
+     - in part: NF 5.41 dB at ss_0v9_70c and S11 -7.81 dB at ff_1v1_0c, extracted; the aims are missed after three recorded attempts each
    * - C4
      - medium
      - High-gain S21 was 26 dB at tt with 31 dB at 1 GHz and 27 dB out of band, and IIP3 -27 dBm.
@@ -207,7 +207,7 @@ it, and where it stands. Figures named here come from the schematic at the corne
      - The claim is withdrawn from the cells and notes. Stability rests on the separate grounds,
        the filters' damping and the ground ties, and is shown by the package rows.
      - ``k_package_high``, ``k_package_low`` and their delta rows, 0.1 to 10 GHz, extracted
-     - fixed in the text; K 1.36 or more, extracted
+     - fixed in the text; K 1.34 or more, extracted
    * - P4
      - low
      - A later mixer sharing vpw would put its ripple on M1's body, and through gmb onto rfin

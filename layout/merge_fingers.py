@@ -34,8 +34,11 @@ def merge(text):
             lines.append(key)
         group = groups[key]
         group["count"] += 1
-        for area in ("ad", "as", "pd", "ps"):
-            group[area] += number(values[area])
+
+        # a mirrored finger's drain junction sits on the group's source net
+        mirrored = drain != group["nets"][0]
+        for area, own in (("ad", "as"), ("as", "ad"), ("pd", "ps"), ("ps", "pd")):
+            group[area] += number(values[own if mirrored else area])
 
     out = []
     for line in lines:

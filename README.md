@@ -66,20 +66,20 @@ operating point unchanged.
 
 | figure | limit | tt, schematic | tt, extracted | worst, schematic | worst, extracted |
 |---|---|---|---|---|---|
-| S21, high gain, 0.8 to 2.5 GHz | 9 dB min | 21.91 dB | 21.72 dB | 18.74 dB (ss_0v9_70c) | 17.70 dB (ss_0v9_70c) |
-| S21, low power, 0.8 to 2.5 GHz | 6 dB min | 11.40 dB | 11.22 dB | 7.68 dB (ff_1v1_70c) | 7.61 dB (ff_1v1_70c) |
-| NF, high gain, 0.8 to 2.5 GHz | 5.5 dB max | 4.26 dB | 4.41 dB | 5.11 dB (ss_0v9_70c) | 5.40 dB (ss_0v9_70c) |
+| S21, high gain, 0.8 to 2.5 GHz | 9 dB min | 21.91 dB | 21.72 dB | 18.74 dB (ss_0v9_70c) | 17.68 dB (ss_0v9_70c) |
+| S21, low power, 0.8 to 2.5 GHz | 6 dB min | 11.40 dB | 11.20 dB | 7.68 dB (ff_1v1_70c) | 7.59 dB (ff_1v1_70c) |
+| NF, high gain, 0.8 to 2.5 GHz | 5.5 dB max | 4.26 dB | 4.41 dB | 5.11 dB (ss_0v9_70c) | 5.41 dB (ss_0v9_70c) |
 | S11, high gain | -7 dB max | -8.31 dB | -8.44 dB | -7.65 dB (ff_1v1_0c) | -7.81 dB (ff_1v1_0c) |
-| S11, low power | -7 dB max | -9.05 dB | -9.16 dB | -8.29 dB (ff_1v1_0c) | -8.46 dB (ff_1v1_0c) |
-| S21 at 1.6 GHz, 40 mismatch samples | 8 dB min each | | | 21.86 dB lowest (ss_0v9_0c) | 20.16 dB lowest (ss_0v9_0c) |
-| body junction current, clamp included | 100 uA max | | | 0.021 uA (ff_1v1_70c) | 0.065 uA (ff_1v1_70c) |
+| S11, low power | -7 dB max | -9.05 dB | -9.17 dB | -8.29 dB (ff_1v1_0c) | -8.46 dB (ff_1v1_0c) |
+| S21 at 1.6 GHz, 40 mismatch samples | 8 dB min each | | | 21.86 dB lowest (ss_0v9_0c) | 20.15 dB lowest (ss_0v9_0c) |
+| body junction current, clamp included | 100 uA max | | | 0.021 uA (ff_1v1_70c) | 0.063 uA (ff_1v1_70c) |
 | supply power, high gain | 12 mW max | 8.34 mW | 8.34 mW | | |
 | supply power, low power | 5 mW max | 4.80 mW | 4.80 mW | | |
-| Rollett K, 0.1 to 10 GHz, high gain / low power | 1 min | 262 / 1146 | 302 / 902 | 254 / 781 (ss_0v9_0c) | 229 / 673 (ff_1v1_0c) |
+| Rollett K, 0.1 to 10 GHz, high gain / low power | 1 min | 262 / 1146 | 307 / 931 | 254 / 781 (ss_0v9_0c) | 233 / 691 (ff_1v1_0c) |
 | abs(delta), 0.1 to 10 GHz, high gain / low power | 1 max | 0.72 / 0.72 | 0.71 / 0.71 | 0.75 / 0.74 (ff_1v1_0c) | 0.74 / 0.73 (ff_1v1_0c) |
-| K in the package, high gain / low power, own rows | 1 min | 1.81 / 4.68 | 1.65 / 3.53 | 1.19 / 4.09 (ff_1v1_0c) | 1.36 (ff_1v1_0c) / 3.46 (ff_1v1_70c) |
-| abs(delta) in the package, high gain / low power, own rows | 1 max | 0.72 / 0.72 | 0.71 / 0.71 | 0.75 / 0.74 (ff_1v1_0c) | 0.74 / 0.73 (ff_1v1_0c) |
-| start-up, gain of a 1.6 GHz tone, high gain / low power | 9 / 6 dB min | 23.80 / 13.32 dB | 22.07 / 11.41 dB | 19.39 (ss_0v9_70c) / 10.83 dB (ff_1v1_70c) | 17.71 (ss_0v9_70c) / 8.88 dB (ff_1v1_70c) |
+| K in the package, high gain / low power, own rows | 1 min | 1.81 / 4.68 | 1.64 / 3.45 | 1.19 / 4.09 (ff_1v1_0c) | 1.34 (ff_1v1_0c) / 3.43 (ff_1v1_70c) |
+| abs(delta) in the package, high gain / low power, own rows | 1 max | 0.72 / 0.72 | 0.71 / 0.71 | 0.75 / 0.74 (ff_1v1_0c) | 0.73 / 0.73 (ff_1v1_0c) |
+| start-up, gain of a 1.6 GHz tone, high gain / low power | 9 / 6 dB min | 23.80 / 13.32 dB | 22.06 / 11.37 dB | 19.39 (ss_0v9_70c) / 10.83 dB (ff_1v1_70c) | 17.69 (ss_0v9_70c) / 8.84 dB (ff_1v1_70c) |
 | p-well bias vpw, own row | 0.15 to 0.30 V | 0.258 V | 0.258 V | 0.241 to 0.273 V | 0.241 to 0.273 V |
 | bias ratio, 0.9 and 1.1 V, 0 and 70 C, own row | 10 % max | | | 8.3 % (ff, 1.1 V, 70 C) | |
 | IIP3 at 1.6 GHz, stretch | -12 dBm min | -21.8 dBm (missed) | -20.5 dBm (missed) | | |
