@@ -8,7 +8,7 @@ STAMP := $(VENV)/.installed
 BENCHES := sp_high sp_low noise_high gain_1g6 ibody power startup iip3 sp_pkg_high sp_pkg_low
 CONFIGS := signoff/lna.toml signoff/lna_core.toml signoff/lna_bias.toml
 
-.PHONY: all venv tables layout extracted results pytest signoff test mismatch vpw-sweep crossings clean
+.PHONY: all venv tables gmid-plots layout extracted results pytest signoff test mismatch vpw-sweep crossings clean
 
 all: results
 
@@ -23,6 +23,13 @@ venv: $(STAMP)
 
 tables: venv
 	$(PYTHON) -m rfmeas.gmid build --out build/gmid --jobs 2
+
+# gm/ID and fT plots of the design notes, from the tt nfet table alone
+gmid-plots: build/gmid/nfet_01v8_tt_1v0_27c.npz
+	$(PYTHON) doc/gmid_plots.py --dir build/gmid --out doc
+
+build/gmid/nfet_01v8_tt_1v0_27c.npz: | $(STAMP)
+	$(PYTHON) -m rfmeas.gmid build --out build/gmid --device nfet_01v8 --corner tt_1v0_27c
 
 # the drawn core, sized from the netlists in cells/, and its picture (make doc/lna_core_layout.png)
 layout: build/gds/lna_core.gds

@@ -1,9 +1,184 @@
 Design notes
 ============
 
-These notes keep each design attempt that failed, with its cause and the fix that followed. Unless
-a note says otherwise, the figures come from plain ngspice runs of the schematic with the kit's
-combined models, made while sizing, and not from the sign-off run.
+These notes relate the RF devices' sizes to the gm/ID tables and keep each design attempt that
+failed, with its cause and the fix that followed. Unless a note says otherwise, the figures come
+from plain ngspice runs of the schematic with the kit's combined models, made while sizing, and not
+from the sign-off run.
+
+Sizing from the gm/ID tables
+----------------------------
+
+The RF devices are tied to the gm/ID tables of ``rfmeas.gmid`` by their current density, ID/W.
+At one density, VDS and VBS, a table gives gm/ID, fT = gm / (2 pi cgg) and VGS of an nfet_01v8
+finger, and a stage's current then fixes the width. The plots below are drawn by ``make gmid-plots``
+(``doc/gmid_plots.py``) from the nfet_01v8 table at tt_1v0_27c. That table is a sweep of the kit's
+device model (one 5 um finger with its junction areas), so the figures in this section are
+schematic-level and not those of the extracted layout.
+
+.. figure:: gmid_m1.png
+
+   M1 at VDS = 0.625 V, from the nfet_01v8 table at tt_1v0_27c (``make gmid-plots``, device model,
+   not the extracted layout)
+
+.. figure:: gmid_cs.png
+
+   M2 and M3 at VDS = 0.30 V, from the nfet_01v8 table at tt_1v0_27c (``make gmid-plots``, device
+   model, not the extracted layout)
+
+Each plot has curves at VBS = 0, 0.15 and 0.30 V and one VDS. M1's plot is at VDS = 0.625 V, with
+L = 0.15 um dashed and 0.18 um solid, and the plot of M2 and M3 is at 0.30 V and L = 0.18 um. These
+are the drain voltages of an ngspice operating point (.op) of the lna schematic at tt_1v0_27c in
+both modes. M1 sits at 0.61 V in high gain and 0.66 V in low power, and the bottom devices under
+the low-threshold cascodes at 0.28 to 0.36 V. Each marker is at its device's own density, VDS and
+VBS from that run. M2 and M3 have their sources on ground, so their VBS is vpw (0.258 V), while
+M1's body is only 0.16 to 0.17 V above its source, because the source rides on the drop across Ls.
+
+M1's L of 0.165 um is not a table length. Its figures are interpolated linearly in L between the
+0.15 and 0.18 um rows, each taken at the same density, VDS and VBS (``Table.at_density``). pytest
+holds this interpolation against a direct sweep at 0.16 um, within 1.5 % in fT and 2 % in gm/ID.
+
+The script prints the operating points below. The currents are those of the cell comments at tt,
+VDS and VBS come from the .op, and VGS, gm/ID and fT are read from the nfet_01v8 table at
+tt_1v0_27c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - mode
+     - W x L (um)
+     - ID (mA)
+     - ID/W (uA/um)
+     - VDS (V)
+     - VBS (V)
+     - VGS (V)
+     - gm/ID (1/V)
+     - fT (GHz)
+   * - M1
+     - high gain
+     - 240 x 0.165
+     - 2.6
+     - 10.8
+     - 0.61
+     - 0.16
+     - 0.753
+     - 13.7
+     - 17.9
+   * - M1
+     - low power
+     - 240 x 0.165
+     - 2.2
+     - 9.2
+     - 0.66
+     - 0.17
+     - 0.736
+     - 14.3
+     - 16.0
+   * - M2
+     - high gain
+     - 200 x 0.18
+     - 1.65
+     - 8.3
+     - 0.32
+     - 0.26
+     - 0.727
+     - 14.7
+     - 13.5
+   * - M2
+     - low power
+     - 200 x 0.18
+     - 0.8
+     - 4.0
+     - 0.36
+     - 0.26
+     - 0.680
+     - 17.3
+     - 7.9
+   * - M3
+     - high gain
+     - 240 x 0.18
+     - 3.5
+     - 14.6
+     - 0.28
+     - 0.26
+     - 0.772
+     - 11.9
+     - 19.0
+   * - M3
+     - low power
+     - 240 x 0.18
+     - 1.4
+     - 5.8
+     - 0.35
+     - 0.26
+     - 0.703
+     - 16.1
+     - 10.6
+
+To read M1 in high gain off its plot, divide 2.6 mA by 240 um to get 10.8 uA/um. The table gives
+gm/ID = 13.7 /V there, so gm is 35.6 mS, and gmb adds 7.7 mS. The sum, 43 mS, is close to
+2 / (50 ohm) = 40 mS, which is what M1's cell comment asks of it. In low power 2.2 mA gives 31.5 and
+6.9 mS, 38 mS in all. The cascoded stages read the same way. M2 and M3 run less than half their
+high-gain current in low power, but gm/ID rises as the density falls (14.7 to 17.3 /V for M2, 11.9
+to 16.1 /V for M3), so gm falls less than the current (24.2 to 13.8 mS and 41.6 to 22.5 mS).
+
+At a fixed density the three VBS curves nearly coincide. From VBS = 0 to each device's own VBS,
+gm/ID falls by 0.6 to 2.9 % and fT by 1.5 to 4.2 % (the most is M2 in low power, 17.81 to 17.29 /V
+and 8.3 to 7.9 GHz). What moves is VGS. At the same density it is 59 to 61 mV lower for M2 and M3 at
+0.258 V, and 33 to 35 mV lower for M1. The density sets the inversion level, and with it gm/ID and
+fT, while the body bias only shifts the gate voltage that reaches it. That gate voltage is what
+each replica diode and the pfet leg above it must fit under 0.9 V, so forward body bias buys
+headroom and not transconductance.
+
+Every RF device sits between 4 and 15 uA/um, in moderate inversion. The script also prints each
+device at 1, 3, 10 and 25 uA/um at its high-gain bias, which shows the trade on either side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID/W (uA/um)
+     - 1
+     - 3
+     - 10
+     - 25
+   * - M1: VGS (V), gm/ID (1/V), fT (GHz)
+     - 0.613, 19.8, 2.6
+     - 0.671, 17.8, 6.7
+     - 0.747, 14.0, 17.0
+     - 0.824, 9.9, 29.2
+   * - M2: VGS (V), gm/ID (1/V), fT (GHz)
+     - 0.607, 19.9, 2.4
+     - 0.665, 18.0, 6.2
+     - 0.740, 13.8, 15.4
+     - 0.820, 9.2, 25.0
+
+At 1 uA/um gm/ID is close to 20 /V, but fT is no higher than the 2.5 GHz band edge,
+and the gate capacitance for a given current is about nine times that at 10 uA/um. At 25 uA/um fT
+is ample, but gm/ID has fallen to 9 or 10 /V and VGS is about 80 mV higher than at 10 uA/um, which
+the replicas and pfet legs cannot spare at 0.9 V (the next section starts from M1 at 25 uA/um).
+Within the window, the sparsest point is M2 in low power, 4.0 uA/um with fT = 7.9 GHz, about three
+times the band edge. The densest is M3 in high gain, 14.6 uA/um, whose cell comment sets its
+current for linearity into 50 ohm.
+
+Three things limit these figures:
+
+* The tables are swept with 5 um fingers, which are M2's own. M3's fingers are 6 um and M1's
+  12 um, and the kit's model is binned by width. A 12 um table (``python -m rfmeas.gmid build
+  --device nfet_01v8 --corner tt_1v0_27c --w 12 --out build/gmid_w12``, then ``python
+  doc/gmid_plots.py --dir build/gmid_w12 --out build/gmid_w12``) gives M1 13.2 /V and 17.3 GHz in
+  high gain, 3 to 4 % below the 5 um table, and gm + gmb = 42 mS. A 6 um table (``--w 6``) moves M3
+  by less than 1 %.
+* The currents are those of the cell comments. The same .op gives 2.63 and 2.33 mA for M1, 1.65
+  and 0.82 mA for M2, and 3.51 and 1.27 mA for M3, so M1 and M3 in low power are 6 % over and 9 %
+  under their comments.
+* Every figure here is at tt_1v0_27c. The tables of the other four corners are built by
+  ``make tables`` and read the same way.
+
+``rfmeas.gmid.gmid_within_table`` checks a gm/ID measured in a testbench against the tables. It
+takes the span of table gm/ID at the measured density over VDS and VBS within 50 mV of the bias,
+widens it by 5 %, and raises ``GmidError`` when the point lies off the table's axes. M1's 12 um
+finger reads inside that range of the 5 um table.
 
 Stage current density and headroom
 ----------------------------------

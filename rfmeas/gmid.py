@@ -477,6 +477,21 @@ class Table:
         result["ft"] = values["gm"] / (2 * math.pi * values["cgg"]) if values["cgg"] > 0 else math.nan
         return result
 
+    def at_density(self, l, vds, vbs, id_w):
+        """Operating point at one current density (A/um), with L between two table lengths.
+
+        Every figure is interpolated linearly in L between the rows on either side, each taken at
+        the same current density, VDS and VBS. A length on a row is looked up on that row alone.
+        """
+        lower, weight = locate(self.l, l, "l")
+        if weight < GRID_TOLERANCE:
+            return self.at(l=float(self.l[lower]), vds=vds, vbs=vbs, id_w=id_w)
+        if weight > 1 - GRID_TOLERANCE:
+            return self.at(l=float(self.l[lower + 1]), vds=vds, vbs=vbs, id_w=id_w)
+        short, long = (self.at(l=float(self.l[index]), vds=vds, vbs=vbs, id_w=id_w)
+                       for index in (lower, lower + 1))
+        return {name: (1 - weight) * short[name] + weight * long[name] for name in short}
+
     def solve_current(self, current, target):
         if target <= 0:
             raise GmidError("id_w must be positive")
@@ -505,6 +520,64 @@ class Table:
                 return lower, math.log(target / low) / math.log(high / low)
         raise GmidError(f"gm/ID = {target:g} /V is outside the table "
                         f"({ratio[-1]:g} to {ratio[peak]:g} at this bias)")
+
+
+# Range check
+
+@dataclass(frozen=True)
+class GmidRange:
+    low: float
+    high: float
+    value: float
+    inside: bool
+
+
+def box_points(axis, centre, span):
+    """The centre, the two ends of centre +- span clipped to the axis, and every row between them."""
+    low = max(centre - span, float(axis[0]))
+    high = min(centre + span, float(axis[-1]))
+    rows = [float(value) for value in axis if low < value < high]
+    return sorted({low, centre, high, *rows})
+
+
+def gmid_within_table(folder, corner, device, l, vds, vbs, id_w, gmid, vds_span=0.05, vbs_span=0.05,
+                      tolerance=0.05):
+    """Whether a measured gm/ID lies within the range that the table gives at its current density.
+
+    The range is the lowest to the highest gm/ID that the table of device at corner gives at
+    current density id_w (A/um) and length l (um) over the box vds +- vds_span and vbs +- vbs_span
+    (V), clipped to the table's axes. The box's ends, its centre and every VDS and VBS row inside
+    it are evaluated, and a length between two table rows is interpolated (Table.at_density). The
+    lowest value is then multiplied by 1 - tolerance and the highest by 1 + tolerance. The default
+    of 5 % covers the kit's width bins, since the tables are swept with 5 um fingers (M1's 12 um
+    fingers read 4 % below them at tt).
+
+    Raises GmidError when the table is missing, when l, vds, vbs or id_w lies outside the table's
+    axes at any point of the box, or when gmid is not a positive number, so an undecided case never
+    passes. Returns GmidRange(low, high, value, inside).
+    """
+    try:
+        value = float(gmid)
+    except (TypeError, ValueError) as exc:
+        raise GmidError(f"measured gm/ID must be a number, got {gmid!r}") from exc
+    if not (math.isfinite(value) and value > 0):
+        raise GmidError(f"measured gm/ID must be positive and finite, got {gmid!r}")
+    if min(vds_span, vbs_span, tolerance) < 0:
+        raise GmidError("spans and tolerance must not be negative")
+    table = Table.load(Path(folder) / table_name(device, corner))
+    if table.device != device or table.corner != corner:
+        raise GmidError(f"{table.path} holds {table.device} at {table.corner}, not {device} at {corner}")
+
+    # the bias itself must lie on the axes, because the box is clipped to them
+    locate(table.vds, vds, "vds")
+    locate(table.vbs, vbs, "vbs")
+
+    values = [table.at_density(l, drain, body, id_w)["gm_id"]
+              for drain in box_points(table.vds, vds, vds_span)
+              for body in box_points(table.vbs, vbs, vbs_span)]
+    low = min(values) * (1 - tolerance)
+    high = max(values) * (1 + tolerance)
+    return GmidRange(low, high, value, low <= value <= high)
 
 
 # Command line

@@ -172,3 +172,97 @@ def test_ngspice_trouble_fails(tmp_path):
         gmid.run_ngspice("* missing vector\nr1 a 0 1k\nv1 a 0 1\n"
                          ".control\nset num_threads=1\nop\nprint v(nowhere)\n.endc\n.end\n",
                          tmp_path / "quiet")
+
+
+# Length between table rows
+
+@pytest.fixture(scope="module")
+def three_lengths(tmp_path_factory):
+    sweep = gmid.Sweep("nfet_01v8", 5.0, (0.15, 0.16, 0.18), gmid.Axis(0.0, 0.01, 111),
+                       gmid.Axis(0.5, 0.1, 3), (0.1, 0.2))
+    path = gmid.build_table(sweep, CORNER, tmp_path_factory.mktemp("lengths"))
+    with np.load(path) as archive:
+        arrays = {key: archive[key] for key in archive.files}
+    outer = dict(arrays, l=arrays["l"][[0, 2]])
+    for name in gmid.QUANTITIES:
+        outer[name] = arrays[name][[0, 2]]
+    return gmid.Table(arrays), gmid.Table(outer)
+
+
+@pytest.mark.parametrize("id_w", [10e-6, 30e-6])
+def test_length_interpolation_matches_sweep(three_lengths, id_w):
+    # 0.16 um is a third of the way, so swapped weights would put fT 4 to 6 % off
+    swept, outer = three_lengths
+    direct = swept.at(l=0.16, vds=0.6, vbs=0.15, id_w=id_w)
+    between = outer.at_density(0.16, 0.6, 0.15, id_w)
+    assert between["ft"] == pytest.approx(direct["ft"], rel=0.015)
+    assert between["gm_id"] == pytest.approx(direct["gm_id"], rel=0.02)
+    assert between["id_w"] == pytest.approx(id_w, rel=1e-6)
+
+
+def test_length_on_a_row_is_that_row(three_lengths):
+    _, outer = three_lengths
+    row = outer.at(l=0.18, vds=0.6, vbs=0.15, id_w=10e-6)
+    assert outer.at_density(0.18, 0.6, 0.15, 10e-6) == row
+
+
+# Range check
+
+def check(built, **changes):
+    query = dict(folder=built[0].parent, corner=CORNER, device="nfet_01v8", l=0.15, vds=0.6, vbs=0.15,
+                 id_w=10e-6, gmid=12.0)
+    query.update(changes)
+    return gmid.gmid_within_table(**query)
+
+
+def test_gmid_inside_range(built, table):
+    expected = table.at(l=0.15, vds=0.6, vbs=0.15, id_w=10e-6)["gm_id"]
+    result = check(built, gmid=expected)
+    assert result.inside
+    assert result.value == expected
+    assert result.low < expected < result.high
+    assert result.high / result.low < 1.2
+
+
+def test_gmid_range_tolerance(built):
+    bare = check(built, tolerance=0.0)
+    wide = check(built)
+    assert wide.low == pytest.approx(0.95 * bare.low, rel=1e-12)
+    assert wide.high == pytest.approx(1.05 * bare.high, rel=1e-12)
+
+
+def test_gmid_range_covers_the_box(built, table):
+    result = check(built, tolerance=0.0)
+    corners = [table.at(l=0.15, vds=vds, vbs=vbs, id_w=10e-6)["gm_id"]
+               for vds in (0.55, 0.65) for vbs in (0.10, 0.20)]
+    assert result.low <= min(corners) + 1e-9
+    assert result.high >= max(corners) - 1e-9
+
+
+@pytest.mark.parametrize("factor", [0.5, 0.99, 1.01, 2.0])
+def test_gmid_outside_range(built, factor):
+    edges = check(built)
+    value = edges.low * factor if factor < 1 else edges.high * factor
+    result = check(built, gmid=value)
+    assert not result.inside
+    assert result.value == value
+
+
+@pytest.mark.parametrize("changes", [
+    dict(id_w=1.0),
+    dict(l=0.18),
+    dict(l=0.12),
+    dict(vds=1.2),
+    dict(vds=0.05),
+    dict(vbs=0.35),
+    dict(vbs=-0.05),
+    dict(corner="ss_0v9_0c"),
+    dict(device="pfet_01v8"),
+    dict(gmid=float("nan")),
+    dict(gmid=-12.0),
+    dict(gmid=None),
+], ids=["density", "long", "short", "vds high", "vds near zero", "vbs high", "vbs negative",
+        "missing corner", "missing device", "nan", "negative", "none"])
+def test_gmid_range_undecided_raises(built, changes):
+    with pytest.raises(gmid.GmidError):
+        check(built, **changes)

@@ -113,6 +113,7 @@ pytest from PyPI.
 make layout      # build/gds/lna_core.gds from layout/lna_core.py
 make extracted   # Magic's extraction of the core, its fingers merged
 make results     # gm/ID tables, every bench at tt_1v0_27c on the extracted core, the table and plots
+make gmid-plots  # gm/ID and fT plots of the design notes, from the tt nfet_01v8 table
 make test        # gm/ID tables, pytest, signoff run on every configuration, then signoff/pending
 ```
 
@@ -145,4 +146,4 @@ rows of the bias bank's block bench that the crossings miss.
 | `rfmeas/` | S-parameters, stability, noise figure, two-tone IIP3 and gm/ID tables |
 | `signoff/` | configurations, the copy of the locked limits, `pending` |
 | `tests/` | pytest, with `cases/` and the planted faults in `faults/` |
-| `doc/` | `design_review.rst`, `design_notes.rst`, `sweeps.rst` and the plots (made by `doc/plots.py` and `layout/plot.py`) |
+| `doc/` | `design_review.rst`, `design_notes.rst`, `sweeps.rst` and the plots (made by `doc/plots.py`, `doc/gmid_plots.py` and `layout/plot.py`) |
