@@ -8,7 +8,7 @@ STAMP := $(VENV)/.installed
 BENCHES := sp_high sp_low noise_high gain_1g6 ibody power startup iip3 sp_pkg_high sp_pkg_low
 CONFIGS := signoff/lna.toml signoff/lna_core.toml signoff/lna_bias.toml
 
-.PHONY: all venv tables layout extracted results pytest signoff test mismatch vpw-sweep crossings clean
+.PHONY: all venv tables layout extracted results pytest signoff test mismatch vpw-sweep crossings datasheet-plots clean
 
 all: results
 
@@ -74,6 +74,11 @@ vpw-sweep: extracted
 # SIGNOFF_FLAGS="-j 3" holds the run to three simulations at a time on a shared machine.
 crossings: venv
 	signoff run $(SIGNOFF_FLAGS) benches/crossings.toml
+
+# The datasheet's plots read the folders of `signoff run signoff/lna.toml` and `make mismatch`. Both
+# runs must be the latest, because `make results` writes its tt samples where `make mismatch` does.
+datasheet-plots: venv
+	$(PYTHON) doc/datasheet_plots.py build/signoff doc
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
-"""Plots for the datasheet from the tt_1v0_27c runs that `make results` leaves in build/signoff.
+"""Plots for the README from the tt_1v0_27c runs that `make results` leaves in build/signoff.
 
 Writes doc/lna_sparams_tt.png and doc/lna_noise_tt.png; both are committed, and this script
-is their generator.
+is their generator. The datasheet's plots come from doc/datasheet_plots.py.
 """
 
 import sys

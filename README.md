@@ -56,6 +56,8 @@ three ground pads and 0.5 nH in each RF port.
 
 ## Results
 
+The [datasheet](doc/datasheet.rst) lists every row's typical and worst figures with the run that made them.
+
 Figures come from two views. "Schematic" is `signoff sim signoff/lna.toml BENCH --schematic` over
 the five corners. "Extracted" is the drawn core, extracted by Magic with capacitance, with each
 device's parallel fingers merged into one instance (`layout/merge_fingers.py`), inside its lumped
