@@ -22,8 +22,10 @@ $(STAMP): pyproject.toml
 
 venv: $(STAMP)
 
+# M1's 12 um fingers sit in another width bin of the kit's model than the 5 um of the tables
 tables: venv
 	$(PYTHON) -m rfmeas.gmid build --out build/gmid --jobs 2
+	$(PYTHON) -m rfmeas.gmid build --out build/gmid/w12 --device nfet_01v8 --w 12 --jobs 2
 
 # gm/ID and fT plots of the design notes, from the tt nfet table alone
 gmid-plots: build/gmid/nfet_01v8_tt_1v0_27c.npz
@@ -87,6 +89,25 @@ crossings: venv
 # runs must be the latest, because `make results` writes its tt samples where `make mismatch` does.
 datasheet-plots: venv
 	$(PYTHON) doc/datasheet_plots.py build/signoff doc
+
+# The model's records: a fit at every corner on the extracted core, the extracted LNA's band at
+# the same corner, and the model's P1dB and IIP3 against frequency (doc/model_records.rst)
+MODEL_CORNERS := tt_1v0_27c ss_0v9_0c ss_0v9_70c ff_1v1_0c ff_1v1_70c
+
+model-records: tables extracted
+	@rm -rf build/model && mkdir -p build/model/cards
+	@for corner in $(MODEL_CORNERS); do \
+	  mkdir -p build/model/extracted/$$corner; \
+	  for bench in model sp_high noise_high; do \
+	    signoff sim signoff/lna.toml $$bench --corner $$corner > build/model/$${bench}_$$corner.txt 2>&1; \
+	    cp build/signoff/lna.sim.$$bench/spec/$$bench/$$corner/*.s2p \
+	       build/signoff/lna.sim.$$bench/spec/$$bench/$$corner/noise.dat \
+	       build/signoff/lna.sim.$$bench/spec/$$bench/$$corner/lna_fit.model \
+	       build/model/extracted/$$corner/ 2>/dev/null || true; \
+	  done; \
+	  mv build/model/extracted/$$corner/lna_fit.model build/model/cards/$$corner.model; \
+	done
+	$(PYTHON) model/records.py build/model doc $$(git rev-parse --short HEAD)
 
 clean:
 	rm -rf build

@@ -483,6 +483,10 @@ def wiring(elements, nodes):
 
 # gm/ID of each stage's RF device against the tables of its corner
 
+# gm/ID tables by finger width in um; a device is checked against the nearest
+TABLES = {5.0: ROOT / "build" / "gmid", 12.0: ROOT / "build" / "gmid" / "w12"}
+
+
 def gmid_check(env, devices, stage):
     """M1, M2 and M3 at their bias in both modes; the lvt cascodes have no table."""
     results = {}
@@ -494,7 +498,9 @@ def gmid_check(env, devices, stage):
                 raise FitError(f"{device.path}: no gm/ID table for {device.model}")
             w = number(device.params["w"]) if "w" in device.params else number(device.params["W"])
             l = number(device.params["l"]) if "l" in device.params else number(device.params["L"])
-            found = gmid_within_table(ROOT / "build" / "gmid", env["SIGNOFF_CORNER"], "nfet_01v8", l,
+            fingers = number(device.params.get("nf", "1"))
+            folder = TABLES[min(TABLES, key=lambda finger: abs(finger - w / fingers))]
+            found = gmid_within_table(folder, env["SIGNOFF_CORNER"], "nfet_01v8", l,
                                       op["vds"], op["vbs"], op["id"] / w, op["gm"] / op["id"])
             results[f"m{k}_{mode}"] = found
     return results
