@@ -91,7 +91,8 @@ datasheet-plots: venv
 	$(PYTHON) doc/datasheet_plots.py build/signoff doc
 
 # The model's records: a fit at every corner on the extracted core, the extracted LNA's band at
-# the same corner, and the model's P1dB and IIP3 against frequency (doc/model_records.rst)
+# the same corner, and the model's P1dB and IIP3 against frequency (doc/model_records.rst). The
+# corner cards are copied to model/cards for users of the model.
 MODEL_CORNERS := tt_1v0_27c ss_0v9_0c ss_0v9_70c ff_1v1_0c ff_1v1_70c
 
 model-records: tables extracted
@@ -108,6 +109,7 @@ model-records: tables extracted
 	  mv build/model/extracted/$$corner/lna_fit.model build/model/cards/$$corner.model; \
 	done
 	$(PYTHON) model/records.py build/model doc $$(git rev-parse --short HEAD)
+	@mkdir -p model/cards && cp build/model/cards/*.model model/cards/
 
 clean:
 	rm -rf build

@@ -390,6 +390,57 @@ The legs' start-up error 0.3 us after the supply ramp (1 % wanted) is 2.0 % at s
 #. Compensation cap at 2 pF: 0.57 % at ss_0v9_0c, but still 1.13 and 1.19 % at ff_1v1_0c_highrc
    and ss_1v1_0c, so the row would stay missed, and it was not kept.
 
+The Verilog-A model
+-------------------
+
+``model/lna.va`` is the view for system simulation. It holds the three stages as small-signal
+devices (gm, gmb, gds and the BSIM4 capacitances of each RF device and cascode, with a noise
+factor), the six lumped inductors with Q = 10 at 1.6 GHz, the core's resistors and MIM caps at
+their corner values, the extracted wiring capacitance of each RF net, and a memoryless transfer
+for each stage. The transfer is an EKV-like fit of the stage's drain current against its gate,
+with its slope at the bias pinned to gm, times a knee fitted to the stage's drain sweep. The
+``mode`` pin selects between the two fitted parameter sets.
+
+``model/fit.py`` is the ``model`` bench, a command bench of both sign-off configurations. It reads
+the netlist that sign-off gives it (the extracted core in ``signoff/lna.toml``, the stage cells in
+``signoff/lna_bias.toml``), finds M1, its replica, M2, M3 and their cascodes by their
+connections, and takes the LNA's operating point in both modes. Each stage is then benched alone,
+its devices copied from the netlist and every terminal held at that operating point: the op gives
+the small-signal values, ``.noise`` the noise factor, and DC sweeps of gate and drain the
+transfer and knee. The core's passives are simulated one by one at the corner, and Magic's
+plain capacitors are lumped to ground at their net or, between two model nodes, across the element
+that joins them. The bench writes the model card, compiles the model with OpenVAF and compares it
+with the LNA at 1.6 GHz in the same run. It also holds the gm/ID of M1, M2 and M3 against the
+table of its corner, its length and the nearest finger width (``gmid_in_table``).
+
+Getting the model to agree took these steps, each at tt_1v0_27c on the extracted core
+(``signoff sim signoff/lna.toml model``):
+
+#. In the first compare deck the inductors' ground ends were left on the LNA's pad nets, not on
+   the deck's ground, so the LNA itself was mis-biased and read -5.4 dB. Fixed in the deck.
+#. The model then read 1.5 dB low. Magic writes 0.51 pF of coupling across Cin and as much across
+   Cout as plain capacitors, and lumped to ground at both ends they loaded s1 and rfout.
+   Couplings between two model nodes now join the element between them. That put S11 within
+   0.3 dB and left the gain 1.1 dB high.
+#. Each active stage still read 4 to 6 % high. The cascode gates (10 k with 2 pF) and the p-wells
+   (2 k with 2 pF) are about 50 ohm at 1.6 GHz, not ground, and the cascode's Cgd drives its own
+   gate. Both are now nodes of the model, which left it 0.48 dB high.
+#. M1's replica shares s1 and the bias line has enough capacitance to hold its gate, so the
+   replica loads the input and adds its channel noise there. With the replica in the model the
+   gain difference fell to 0.15 to 0.20 dB over the corners and the model's NF at 1.6 GHz came
+   within 0.15 dB of the extracted LNA's (it had been 0.8 dB low at ss_0v9_70c).
+#. The first linearity records showed no compression up to 0 dBm, because only the gate transfer
+   was fitted and the drain could swing without limit. The drain sweep and its knee were added.
+#. The gm/ID check failed for M1 at ff_1v1_0c (13.41 against 13.80 to 15.44) while 0.165 um was
+   interpolated between the table's 0.15 and 0.18 um rows, which sit in different length bins of
+   the kit's model. The nfet table now has a 0.165 um row and a second sweep with M1's 12 um
+   fingers, and M1 reads 13.41 against 12.52 to 13.95.
+
+The model fault (``tests/faults/m1_replica_wide.patch``) writes M1's replica ten times too wide.
+M1 then runs at about a fifth of its current, and the model's low-power gain at 1.6 GHz, fitted
+from the patched schematic, falls from 11.0 to 5.4 dB at ff_1v1_70c, so ``model_gain_low`` fails
+in ``signoff/lna_bias.toml``.
+
 Benches
 -------
 
@@ -402,3 +453,5 @@ Benches
 * The kit's pfet_01v8 returned a NaN body-resistance noise (``rbpd``) for one bias leg of 130
   fingers at ss_0v9_70c, which made the whole ``.noise`` integral NaN. The same leg with 131
   fingers is clean, so the leg has an odd finger count.
+* ngspice loads an OSDI model from ``.spiceinit`` with ``osdi FILE``. ``pre_osdi`` is a control
+  command and is not known there.

@@ -35,7 +35,7 @@ it, and where it stands. Figures named here come from the schematic at the corne
        40 mismatch samples passing was unlikely.
      - Replicas are 1/20 of their RF device, in whole fingers of the RF finger width.
      - ``gain_1g6``, 40 samples at ss_0v9_0c, and ``make mismatch``
-     - fixed, extracted: lowest of 40 samples 20.15 dB; ``make mismatch`` (300 samples) lowest 19.91 dB, sigma 0.22 dB
+     - fixed, extracted: lowest of 40 samples 20.15 dB; ``make mismatch`` (300 samples) lowest 19.63 dB, sigma 0.22 dB
    * - R3
      - high
      - M1's current through Ls lifts its source above a grounded replica's, and a DC-coupled rfin

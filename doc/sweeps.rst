@@ -1,16 +1,18 @@
 Recorded sweeps
 ===============
 
-Three runs are too long or too wide for the sign-off rows and are kept as make targets. Their last
-results are recorded here. The mismatch and well-bias runs simulate the drawn core, extracted with
+Four runs are too long or too wide for the sign-off rows and are kept as make targets. Their last
+results are recorded here, except the model's, which ``make model-records`` writes to
+Model records (``doc/model_records.rst``). The mismatch and well-bias runs simulate the drawn core, extracted with
 capacitance and its fingers merged, as ``signoff/lna.toml`` does; the crossings are schematic.
 
 Gain spread under mismatch
 --------------------------
 
 ``make mismatch`` runs ``signoff sim signoff/lna.toml gain_1g6 --corner ss_0v9_0c --samples 300``.
-S21 at 1.6 GHz in high gain ranged from 19.91 to 21.04 dB over 300 fixed-seed samples, with a
-sigma of 0.22 dB (extracted core). The specification asks for at least 8 dB in each of 40 samples.
+On commit ad576b9, S21 at 1.6 GHz in high gain ranged from 19.63 to 21.05 dB over 300 fixed-seed
+samples, with a mean of 20.53 dB and a sigma of 0.22 dB (extracted core). The record before it,
+from an earlier commit, gave 19.91 to 21.04 dB. We did not trace which change moved it. The specification asks for at least 8 dB in each of 40 samples.
 
 Body current against well bias
 ------------------------------

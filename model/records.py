@@ -278,7 +278,7 @@ def write_rst(path, band_rows, linear_rows, commit):
 
 
 def main(out, doc, commit, jobs=3):
-    out, doc = Path(out), Path(doc)
+    out, doc = Path(out).resolve(), Path(doc)
     osdi = out / "lna.osdi"
     if shutil.which("openvaf") is None:
         raise RecordError("openvaf is not on PATH")
