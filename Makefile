@@ -27,12 +27,15 @@ tables: venv
 	$(PYTHON) -m rfmeas.gmid build --out build/gmid --jobs 2
 	$(PYTHON) -m rfmeas.gmid build --out build/gmid/w12 --device nfet_01v8 --w 12 --jobs 2
 
-# gm/ID and fT plots of the design notes, from the tt nfet table alone
-gmid-plots: build/gmid/nfet_01v8_tt_1v0_27c.npz
-	$(PYTHON) doc/gmid_plots.py --dir build/gmid --out doc
+# gm/ID and fT plots of the design notes, from the two tt nfet tables (M1 on 12 um fingers)
+gmid-plots: build/gmid/nfet_01v8_tt_1v0_27c.npz build/gmid/w12/nfet_01v8_tt_1v0_27c.npz
+	$(PYTHON) doc/gmid_plots.py --dir build/gmid --dir-m1 build/gmid/w12 --out doc
 
 build/gmid/nfet_01v8_tt_1v0_27c.npz: | $(STAMP)
 	$(PYTHON) -m rfmeas.gmid build --out build/gmid --device nfet_01v8 --corner tt_1v0_27c
+
+build/gmid/w12/nfet_01v8_tt_1v0_27c.npz: | $(STAMP)
+	$(PYTHON) -m rfmeas.gmid build --out build/gmid/w12 --device nfet_01v8 --corner tt_1v0_27c --w 12
 
 # the drawn core, sized from the netlists in cells/, and its picture (make doc/lna_core_layout.png)
 layout: build/gds/lna_core.gds

@@ -12,35 +12,45 @@ Sizing from the gm/ID tables
 The RF devices are tied to the gm/ID tables of ``rfmeas.gmid`` by their current density, ID/W.
 At one density, VDS and VBS, a table gives gm/ID, fT = gm / (2 pi cgg) and VGS of an nfet_01v8
 finger, and a stage's current then fixes the width. The plots below are drawn by ``make gmid-plots``
-(``doc/gmid_plots.py``) from the nfet_01v8 table at tt_1v0_27c. That table is a sweep of the kit's
-device model (one 5 um finger with its junction areas), so the figures in this section are
-schematic-level and not those of the extracted layout.
+(``doc/gmid_plots.py``) from two nfet_01v8 tables at tt_1v0_27c, one swept with 5 um fingers
+(``build/gmid``) for M2 and M3 and one with 12 um fingers (``build/gmid/w12``) for M1. Each table is
+a sweep of the kit's device model (one finger with its junction areas), so the figures in this
+section are schematic-level and not those of the extracted layout.
 
 .. figure:: gmid_m1.png
 
-   M1 at VDS = 0.625 V, from the nfet_01v8 table at tt_1v0_27c (``make gmid-plots``, device model,
-   not the extracted layout)
+   M1 at VDS = 0.625 V and L = 0.165 um, from the 12 um finger nfet_01v8 table at tt_1v0_27c
+   (``make gmid-plots``, device model, not the extracted layout)
 
 .. figure:: gmid_cs.png
 
-   M2 and M3 at VDS = 0.30 V, from the nfet_01v8 table at tt_1v0_27c (``make gmid-plots``, device
-   model, not the extracted layout)
+   M2 and M3 at VDS = 0.30 V and L = 0.18 um, from the 5 um finger nfet_01v8 table at tt_1v0_27c
+   (``make gmid-plots``, device model, not the extracted layout)
 
-Each plot has curves at VBS = 0, 0.15 and 0.30 V and one VDS. M1's plot is at VDS = 0.625 V, with
-L = 0.15 um dashed and 0.18 um solid, and the plot of M2 and M3 is at 0.30 V and L = 0.18 um. These
-are the drain voltages of an ngspice operating point (.op) of the lna schematic at tt_1v0_27c in
-both modes. M1 sits at 0.61 V in high gain and 0.66 V in low power, and the bottom devices under
+Each plot has curves at VBS = 0, 0.15 and 0.30 V, at one VDS and at the devices' drawn length. M1's
+plot is at VDS = 0.625 V and L = 0.165 um, and the plot of M2 and M3 is at 0.30 V and L = 0.18 um.
+These are the drain voltages of an ngspice operating point (.op) of the lna schematic at tt_1v0_27c
+in both modes. M1 sits at 0.61 V in high gain and 0.66 V in low power, and the bottom devices under
 the low-threshold cascodes at 0.28 to 0.36 V. Each marker is at its device's own density, VDS and
-VBS from that run. M2 and M3 have their sources on ground, so their VBS is vpw (0.258 V), while
-M1's body is only 0.16 to 0.17 V above its source, because the source rides on the drop across Ls.
+VBS from that run. M2 and M3 have their sources on ground, so their VBS is vpw (0.258 V), while M1's
+body is only 0.16 to 0.17 V above its source, because the source rides on the drop across Ls.
 
-M1's L of 0.165 um is not a table length. Its figures are interpolated linearly in L between the
-0.15 and 0.18 um rows, each taken at the same density, VDS and VBS (``Table.at_density``). pytest
-holds this interpolation against a direct sweep at 0.16 um, within 1.5 % in fT and 2 % in gm/ID.
+M1 is read from the 0.165 um row of the 12 um table, with no interpolation in L. The kit's nfet_01v8
+model is binned by length and width, and M1 falls in other bins than M2 and M3. Its length lies
+inside the 0.15 to 0.18 um bin, where the model's figures are not linear in L, so a linear
+interpolation between the 0.15 and 0.18 um rows can be several percent off. At tt_1v0_27c it put
+M1's gm/ID within 1.2 % of the 0.165 um row, but at ff_1v1_0c it read 5 % high on the 5 um table and
+10 % high on the 12 um table. M1's 12 um fingers sit in the 7 to 100 um width bin, while the 5 and
+6 um fingers of M2 and M3 share the 5 to 7 um bin. At M1's bias the 12 um table gives 5 % less gm/ID,
+4 to 5 % less fT and about 17 mV less VGS than the 5 um table. ``make tables`` builds both tables at
+every corner.
+
+A length between two rows is still interpolated linearly in L, each row taken at the same density,
+VDS and VBS (``Table.at_density``). pytest holds this interpolation against a direct sweep at
+0.16 um, within 1.5 % in fT and 2 % in gm/ID at tt_1v0_27c.
 
 The script prints the operating points below. The currents are those of the cell comments at tt,
-VDS and VBS come from the .op, and VGS, gm/ID and fT are read from the nfet_01v8 table at
-tt_1v0_27c.
+VDS and VBS come from the .op, and VGS, gm/ID and fT are read from the tables at tt_1v0_27c.
 
 .. list-table::
    :header-rows: 1
@@ -48,6 +58,7 @@ tt_1v0_27c.
    * - device
      - mode
      - W x L (um)
+     - table finger (um)
      - ID (mA)
      - ID/W (uA/um)
      - VDS (V)
@@ -58,26 +69,29 @@ tt_1v0_27c.
    * - M1
      - high gain
      - 240 x 0.165
+     - 12
      - 2.6
      - 10.8
      - 0.61
      - 0.16
-     - 0.753
-     - 13.7
-     - 17.9
+     - 0.740
+     - 13.1
+     - 17.2
    * - M1
      - low power
      - 240 x 0.165
+     - 12
      - 2.2
      - 9.2
      - 0.66
      - 0.17
-     - 0.736
-     - 14.3
-     - 16.0
+     - 0.723
+     - 13.8
+     - 15.4
    * - M2
      - high gain
      - 200 x 0.18
+     - 5
      - 1.65
      - 8.3
      - 0.32
@@ -88,6 +102,7 @@ tt_1v0_27c.
    * - M2
      - low power
      - 200 x 0.18
+     - 5
      - 0.8
      - 4.0
      - 0.36
@@ -98,6 +113,7 @@ tt_1v0_27c.
    * - M3
      - high gain
      - 240 x 0.18
+     - 5
      - 3.5
      - 14.6
      - 0.28
@@ -108,6 +124,7 @@ tt_1v0_27c.
    * - M3
      - low power
      - 240 x 0.18
+     - 5
      - 1.4
      - 5.8
      - 0.35
@@ -117,16 +134,16 @@ tt_1v0_27c.
      - 10.6
 
 To read M1 in high gain off its plot, divide 2.6 mA by 240 um to get 10.8 uA/um. The table gives
-gm/ID = 13.7 /V there, so gm is 35.6 mS, and gmb adds 7.7 mS. The sum, 43 mS, is close to
-2 / (50 ohm) = 40 mS, which is what M1's cell comment asks of it. In low power 2.2 mA gives 31.5 and
-6.9 mS, 38 mS in all. The cascoded stages read the same way. M2 and M3 run less than half their
+gm/ID = 13.1 /V there, so gm is 34.1 mS, and gmb adds 8.0 mS. The sum, 42 mS, is close to
+2 / (50 ohm) = 40 mS, which is what M1's cell comment asks of it. In low power 2.2 mA gives 30.4 and
+7.2 mS, 38 mS in all. The cascoded stages read the same way. M2 and M3 run less than half their
 high-gain current in low power, but gm/ID rises as the density falls (14.7 to 17.3 /V for M2, 11.9
 to 16.1 /V for M3), so gm falls less than the current (24.2 to 13.8 mS and 41.6 to 22.5 mS).
 
 At a fixed density the three VBS curves nearly coincide. From VBS = 0 to each device's own VBS,
-gm/ID falls by 0.6 to 2.9 % and fT by 1.5 to 4.2 % (the most is M2 in low power, 17.81 to 17.29 /V
+gm/ID falls by 0.5 to 2.9 % and fT by 1.0 to 4.2 % (the most is M2 in low power, 17.81 to 17.29 /V
 and 8.3 to 7.9 GHz). What moves is VGS. At the same density it is 59 to 61 mV lower for M2 and M3 at
-0.258 V, and 33 to 35 mV lower for M1. The density sets the inversion level, and with it gm/ID and
+0.258 V, and 35 to 38 mV lower for M1. The density sets the inversion level, and with it gm/ID and
 fT, while the body bias only shifts the gate voltage that reaches it. That gate voltage is what
 each replica diode and the pfet leg above it must fit under 0.9 V, so forward body bias buys
 headroom and not transconductance.
@@ -143,19 +160,19 @@ device at 1, 3, 10 and 25 uA/um at its high-gain bias, which shows the trade on 
      - 10
      - 25
    * - M1: VGS (V), gm/ID (1/V), fT (GHz)
-     - 0.613, 19.8, 2.6
-     - 0.671, 17.8, 6.7
-     - 0.747, 14.0, 17.0
-     - 0.824, 9.9, 29.2
+     - 0.599, 20.3, 2.7
+     - 0.657, 17.6, 6.7
+     - 0.734, 13.4, 16.3
+     - 0.815, 9.4, 27.4
    * - M2: VGS (V), gm/ID (1/V), fT (GHz)
      - 0.607, 19.9, 2.4
      - 0.665, 18.0, 6.2
      - 0.740, 13.8, 15.4
      - 0.820, 9.2, 25.0
 
-At 1 uA/um gm/ID is close to 20 /V, but fT is no higher than the 2.5 GHz band edge,
+At 1 uA/um gm/ID is close to 20 /V, but fT is only 2.4 to 2.7 GHz, about the 2.5 GHz band edge,
 and the gate capacitance for a given current is about nine times that at 10 uA/um. At 25 uA/um fT
-is ample, but gm/ID has fallen to 9 or 10 /V and VGS is about 80 mV higher than at 10 uA/um, which
+is ample, but gm/ID has fallen to about 9 /V and VGS is about 80 mV higher than at 10 uA/um, which
 the replicas and pfet legs cannot spare at 0.9 V (the next section starts from M1 at 25 uA/um).
 Within the window, the sparsest point is M2 in low power, 4.0 uA/um with fT = 7.9 GHz, about three
 times the band edge. The densest is M3 in high gain, 14.6 uA/um, whose cell comment sets its
@@ -163,12 +180,9 @@ current for linearity into 50 ohm.
 
 Three things limit these figures:
 
-* The tables are swept with 5 um fingers, which are M2's own. M3's fingers are 6 um and M1's
-  12 um, and the kit's model is binned by width. A 12 um table (``python -m rfmeas.gmid build
-  --device nfet_01v8 --corner tt_1v0_27c --w 12 --out build/gmid_w12``, then ``python
-  doc/gmid_plots.py --dir build/gmid_w12 --out build/gmid_w12``) gives M1 13.2 /V and 17.3 GHz in
-  high gain, 3 to 4 % below the 5 um table, and gm + gmb = 42 mS. A 6 um table (``--w 6``) moves M3
-  by less than 1 %.
+* M3's fingers are 6 um and are read from the 5 um table, which is in the same width bin. A 6 um
+  table (``python -m rfmeas.gmid build --device nfet_01v8 --corner tt_1v0_27c --w 6``) moves M3's
+  gm/ID and fT by less than 1 % and its VGS by about 1 mV.
 * The currents are those of the cell comments. The same .op gives 2.63 and 2.33 mA for M1, 1.65
   and 0.82 mA for M2, and 3.51 and 1.27 mA for M3, so M1 and M3 in low power are 6 % over and 9 %
   under their comments.
@@ -177,8 +191,9 @@ Three things limit these figures:
 
 ``rfmeas.gmid.gmid_within_table`` checks a gm/ID measured in a testbench against the tables. It
 takes the span of table gm/ID at the measured density over VDS and VBS within 50 mV of the bias,
-widens it by 5 %, and raises ``GmidError`` when the point lies off the table's axes. M1's 12 um
-finger reads inside that range of the 5 um table.
+widens it by 5 %, and raises ``GmidError`` when the point lies off the table's axes. The fit bench
+checks each device against the table nearest its finger width, so M1 against the 12 um table and
+M2 and M3 against the 5 um table.
 
 Stage current density and headroom
 ----------------------------------

@@ -115,7 +115,7 @@ pytest from PyPI.
 make layout      # build/gds/lna_core.gds from layout/lna_core.py
 make extracted   # Magic's extraction of the core, its fingers merged
 make results     # gm/ID tables, every bench at tt_1v0_27c on the extracted core, the table and plots
-make gmid-plots  # gm/ID and fT plots of the design notes, from the tt nfet_01v8 table
+make gmid-plots  # gm/ID and fT plots of the design notes, from the tt nfet_01v8 tables
 make test        # gm/ID tables, pytest, signoff run on every configuration, then signoff/pending
 ```
 
