@@ -1,7 +1,7 @@
 """Records from the Verilog-A model: gain and NF over the band beside the extracted LNA, and P1dB and
 IIP3 against frequency in both modes.
 
-Usage: python3 model/records.py FOLDER DOC COMMIT
+Usage: python3 model/records.py FOLDER DOC COMMIT [JOBS]
 FOLDER holds cards/CORNER.model (written by the model bench) and extracted/CORNER/ with the
 extracted LNA's coarse.s2p (sp_high), other.s2p (sp_high, low power), noise.dat (noise_high).
 Writes FOLDER/records.csv, FOLDER/linearity.csv, DOC/model_records.rst and two plots in DOC. A
@@ -187,17 +187,18 @@ def write(path, rows):
 
 def plot_band(rows, path):
     figure, axes = plt.subplots(1, 2, figsize=(6, 3.6), dpi=110, sharex=True)
-    for corner in CORNERS:
+    for index, corner in enumerate(CORNERS):
+        color = f"C{index}"
         for mode, style in (("high", "-"), ("low", "--")):
             chosen = [r for r in rows if r["corner"] == corner and r["mode"] == mode]
             f = [r["frequency_ghz"] for r in chosen]
-            line, = axes[0].plot(f, [r["gain_model_db"] for r in chosen], style, lw=1,
-                                 label=corner if mode == "high" else None)
-            axes[0].plot(f, [r["gain_extracted_db"] for r in chosen], ".", ms=3, color=line.get_color())
+            axes[0].plot(f, [r["gain_model_db"] for r in chosen], style, lw=1, color=color,
+                         label=corner if mode == "high" else None)
+            axes[0].plot(f, [r["gain_extracted_db"] for r in chosen], ".", ms=3, color=color)
             if mode == "high":
-                axes[1].plot(f, [r["nf_model_db"] for r in chosen], "-", lw=1, color=line.get_color())
-                axes[1].plot(f, [r["nf_extracted_db"] for r in chosen], ".", ms=3, color=line.get_color())
-    axes[0].set_ylabel("S21 (dB)")
+                axes[1].plot(f, [r["nf_model_db"] for r in chosen], "-", lw=1, color=color)
+                axes[1].plot(f, [r["nf_extracted_db"] for r in chosen], ".", ms=3, color=color)
+    axes[0].set_ylabel("S21, high gain solid, low power dashed (dB)", fontsize=7)
     axes[1].set_ylabel("NF, high gain (dB)")
     for axis in axes:
         axis.set_xlabel("frequency (GHz)")
@@ -211,19 +212,21 @@ def plot_band(rows, path):
 
 def plot_linearity(rows, path):
     figure, axes = plt.subplots(1, 2, figsize=(6, 3.6), dpi=110, sharex=True)
-    for corner in CORNERS:
+    for index, corner in enumerate(CORNERS):
         for mode, style in (("high", "-o"), ("low", "--s")):
             chosen = [r for r in rows if r["corner"] == corner and r["mode"] == mode]
             for axis, key in zip(axes, ("p1db_in_dbm", "iip3_dbm")):
                 points = [(r["frequency_ghz"], r[key]) for r in chosen if r[key] != ""]
                 if points:
-                    axis.plot(*zip(*points), style, ms=3, lw=1,
-                              label=f"{corner} {mode}" if axis is axes[0] else None)
+                    axis.plot(*zip(*points), style, ms=3, lw=1, color=f"C{index}",
+                              label=corner if axis is axes[0] and mode == "high" else None)
     axes[0].set_ylabel("input P1dB (dBm)")
     axes[1].set_ylabel("IIP3 (dBm)")
     for axis in axes:
         axis.set_xlabel("frequency (GHz)")
         axis.grid(alpha=0.3)
+    axes[0].plot([], [], "k-o", ms=3, lw=1, label="high gain")
+    axes[0].plot([], [], "k--s", ms=3, lw=1, label="low power")
     axes[0].legend(fontsize=5, ncol=2)
     figure.suptitle("From the model fitted to the extracted core, make model-records", fontsize=8)
     figure.tight_layout()
@@ -310,10 +313,10 @@ def main(out, doc, commit, jobs=3):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
+    if len(sys.argv) not in (4, 5):
         sys.exit(__doc__)
     try:
-        sys.exit(main(*sys.argv[1:]))
+        sys.exit(main(*sys.argv[1:4], *(int(jobs) for jobs in sys.argv[4:])))
     except (RecordError, MeasurementError, subprocess.CalledProcessError) as exc:
         print(f"model records: {exc}", file=sys.stderr)
         sys.exit(1)
