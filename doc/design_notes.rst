@@ -453,8 +453,9 @@ Getting the model to agree took these steps, each at tt_1v0_27c on the extracted
 
 The model fault (``tests/faults/m1_replica_wide.patch``) writes M1's replica ten times too wide.
 M1 then runs at about a fifth of its current, and the model's low-power gain at 1.6 GHz, fitted
-from the patched schematic, falls from 11.0 to 5.4 dB at ff_1v1_70c, so ``model_gain_low`` fails
-in ``signoff/lna_bias.toml``.
+from the patched schematic, falls from 11.5 to 3.5 dB at ss_0v9_70c and from 10.7 to 4.5 dB at
+ff_1v1_70c, so ``model_gain_low`` fails in ``signoff/lna_bias.toml`` (``signoff run
+signoff/lna_bias.toml`` on commit 2a00875).
 
 Benches
 -------

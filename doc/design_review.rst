@@ -121,7 +121,7 @@ it, and where it stands. Figures named here come from the schematic at the corne
        (gain, NF, S11, K and delta at every corner), with the same benches placing the extracted
        core inside the six inductors. They fail while the core is undrawn.
      - ``signoff run signoff/lna_core.toml``
-     - fixed: every row of ``signoff/lna.toml`` and ``signoff/lna_core.toml`` runs on the extracted core and is met, but for the model's
+     - fixed: every row of ``signoff/lna.toml`` and ``signoff/lna_core.toml`` runs on the extracted core and is met, the model's row included (0.19 dB at worst, run of commit 2a00875)
    * - C1
      - high
      - In a package (1 nH on vdd, 0.5 nH on ground and on each RF port) K was negative in both

@@ -14,7 +14,9 @@ low-threshold devices, and each replica has a matching cascode, so the mirrors h
 supply range. The LNA has three ground pads and a filtered supply for each load inductor, so it
 stays stable behind its bond wires. The core is drawn by `layout/lna_core.py` (gdstk) and signed
 off extracted. The six inductors are lumped models with Q = 10 at 1.6 GHz and stay outside the
-core.
+core. A Verilog-A model (`model/lna.va`, compiled with OpenVAF) stands in for the block in system
+simulation. Its parameters are fitted from benches of each stage at every corner, on the extracted
+core, and it is held to the extracted LNA's gain at 1.6 GHz.
 
 ## Block diagram
 
@@ -64,7 +66,9 @@ device's parallel fingers merged into one instance (`layout/merge_fingers.py`), 
 inductors: the typical column is from `make results`, the worst from `signoff run
 signoff/lna.toml`, the run that CI makes. The bias ratio is a DC figure and is judged on the
 schematic (`signoff run signoff/lna_bias.toml`), since a capacitance-only extraction leaves the
-operating point unchanged.
+operating point unchanged. The model's row comes from the `model` bench, whose schematic columns are
+those of `signoff run signoff/lna_bias.toml` and whose extracted columns are those of `signoff run
+signoff/lna.toml`, both on commit 2a00875.
 
 | figure | limit | tt, schematic | tt, extracted | worst, schematic | worst, extracted |
 |---|---|---|---|---|---|
@@ -86,7 +90,7 @@ operating point unchanged.
 | bias ratio, 0.9 and 1.1 V, 0 and 70 C, own row | 10 % max | | | 8.3 % (ff, 1.1 V, 70 C) | |
 | IIP3 at 1.6 GHz, stretch | -12 dBm min | -21.8 dBm (missed) | -20.5 dBm (missed) | | |
 | NF, stretch | 4.5 dB max | 4.26 dB | 4.41 dB | | |
-| model against extracted gain | 1 dB max | not built | | | |
+| model against transistor gain at 1.6 GHz, high gain | 1 dB max | 0.07 dB | 0.15 dB | 0.14 dB (ss_0v9_0c) | 0.19 dB (ss_0v9_0c) |
 
 The core measures 373 by 282 um (105,090 um2, `signoff run signoff/lna_core.toml`). It is clean in
 Magic's and KLayout's DRC and matches its schematic in netgen.
@@ -112,6 +116,7 @@ in `build/venv` first and installs the project with numpy, scipy, scikit-rf, mat
 pytest from PyPI.
 
 ```
+make model-records  # model fits at every corner, the band against the extracted LNA, P1dB and IIP3
 make layout      # build/gds/lna_core.gds from layout/lna_core.py
 make extracted   # Magic's extraction of the core, its fingers merged
 make results     # gm/ID tables, every bench at tt_1v0_27c on the extracted core, the table and plots
@@ -126,16 +131,15 @@ temperature, schematic). `signoff sim signoff/lna.toml kick --corner ff_1v1_0c` 
 packaged LNA and prints how the ring decays.
 
 `signoff` is a tool that this project needs and does not contain. Its last line is the verdict,
-and only SIGNOFF PASS is signed off. Today `signoff/lna_core.toml` and `signoff/lna_bias.toml` end
-SIGNOFF PASS, and `signoff/lna.toml` ends SIGNOFF OPEN because the model and its row are not built.
-Everything open is listed in `signoff/pending`, which `make test` prints, together with the two
-rows of the bias bank's block bench that the crossings miss.
+and only SIGNOFF PASS is signed off. Today every configuration of CI ends SIGNOFF PASS. What stays
+open is listed in `signoff/pending`, which `make test` prints: the two rows of the bias bank's block
+bench that the crossings miss (`benches/crossings.toml`, outside CI).
 
 | configuration | kind | what it judges |
 |---|---|---|
-| `signoff/lna.toml` | models | every locked row and the project rows `body_bias` and the package K and delta, on the extracted core |
+| `signoff/lna.toml` | models | every locked row and the project rows `body_bias`, the package K and delta, the model's own gain and the gm/ID check, on the extracted core |
 | `signoff/lna_core.toml` | analog | DRC, LVS and extraction of the core, the gain, NF, S11 and stability rows on the extracted core, the area, the planted layout fault |
-| `signoff/lna_bias.toml` | models | the bias ratio and `body_bias` on the schematic, and the planted circuit fault |
+| `signoff/lna_bias.toml` | models | the bias ratio, `body_bias` and the model's gain on the schematic, and the two planted circuit faults |
 | `benches/crossings.toml` | models | the crossings, by hand with `make crossings`, not in CI |
 
 ## Where things are
@@ -145,6 +149,7 @@ rows of the bias bank's block bench that the crossings miss.
 | `cells/` | one subcircuit a block: `lna`, `lna_core`, `cg_stage`, `cs_stage2`, `cs_stage3`, `bbgen`, `bias_bank`, `ind_q10` |
 | `benches/` | the ngspice decks of the sign-off rows, the package model, block testbenches, the crossings configuration and the results table script |
 | `layout/` | the gdstk script of the core, its device drawing, the finger merge of the extraction and the layout picture |
+| `model/` | the Verilog-A model, its fit bench, the netlist reader, the records script and the fitted cards of each corner |
 | `rfmeas/` | S-parameters, stability, noise figure, two-tone IIP3 and gm/ID tables |
 | `signoff/` | configurations, the copy of the locked limits, `pending` |
 | `tests/` | pytest, with `cases/` and the planted faults in `faults/` |
