@@ -113,14 +113,13 @@ def inductors():
     return INDUCTORS
 
 
-def lna_lines(prefix="", omit=()):
+def lna_lines():
     """The LNA flat at top level: the core and its inductors, supply, reference and mode."""
     lines = ["xcore rfin s1 d1 vd1 lg_a lg_b d2 vd2 lb_a lb_b d3 vd3 rfout mode ibias vpw pw vdd "
              "0 0 0 lna_core"]
     for name, (nets, henries) in inductors().items():
-        if name not in omit:
-            a, b = ("0" if n in GROUNDS else n for n in nets)
-            lines.append(f"{name} {a} {b} ind_q10 ind={henries:.6g}")
+        a, b = ("0" if n in GROUNDS else n for n in nets)
+        lines.append(f"{name} {a} {b} ind_q10 ind={henries:.6g}")
     lines += ["vdd vdd 0 {vdd}", "iref vdd ibias 20u", "vmode mode 0 {vdd}", "vbody vpw pw 0"]
     return lines
 
@@ -142,7 +141,7 @@ def operating_points(env, sources, devices, folder):
     lines += lna_includes(sources)
     lines += ["vrfin rfin 0 0", "rrfout rfout 0 50"] + lna_lines()
     lines += [".control", "op"]
-    for mode, level in (("h", "{vdd}"), ("l", "0")):
+    for mode in "hl":
         if mode == "l":
             lines += ["alter vmode dc = 0", "op"]
         for net in nets:
@@ -181,32 +180,42 @@ DEVICE_PROBES = ("gm", "gmbs", "gds", "id", "cgs", "cgd", "cgb", "cgso", "cgdo",
                  "capbs", "cdb", "csb", "vgs", "vds", "vbs")
 
 
-def block_deck(env, devices, point, mode):
+def block_bias(devices, v):
+    """Each stage's oriented devices and the voltages that hold its terminals."""
+    (d, g, s, b), params = oriented(devices["m1"], v)
+    (dr, gr, _, _), replica = oriented(devices["mr1"], v)
+    bias = {1: {"gate": v[g], "source": v[s], "drain": v[d], "well": v[b], "params": params,
+                "replica_gate": v[gr], "replica_drain": v[dr], "replica": replica}}
+    for k in (2, 3):
+        (_, gb, _, bb), bottom = oriented(devices[f"m{k}"], v)
+        (dc, gc, _, _), cascode = oriented(devices[f"m{k}c"], v)
+        bias[k] = {"gate": v[gb], "source": 0.0, "drain": v[dc], "well": v[bb],
+                   "cascode_gate": v[gc], "params": bottom, "cascode": cascode}
+    return bias
+
+
+def block_deck(env, devices, bias, mode):
     """Each stage alone: its devices from the netlist, every terminal held at the LNA's bias."""
     lines = [f"* stage blocks, mode {mode}", f".include {env['SIGNOFF_HEADER']}"]
-    v = point
 
     # stage 1, common gate, drain current into a 1 ohm sense
-    (d, g, s, b), params = oriented(devices["m1"], v)
-    lines += [f"vg1 g1 0 dc {v[g]:.9g} ac 1", f"vs1 s1 0 dc {v[s]:.9g}", f"vw1 w1 0 dc {v[b]:.9g}",
-              f"vd1 n1 0 dc {v[d]:.9g}", "rn1 n1 dd1 1 noisy=0",
-              f"xm1 dd1 g1 s1 w1 {devices['m1'].model} {params}"]
+    one = bias[1]
+    lines += [f"vg1 g1 0 dc {one['gate']:.9g} ac 1", f"vs1 s1 0 dc {one['source']:.9g}",
+              f"vw1 w1 0 dc {one['well']:.9g}", f"vd1 n1 0 dc {one['drain']:.9g}",
+              "rn1 n1 dd1 1 noisy=0", f"xm1 dd1 g1 s1 w1 {devices['m1'].model} {one['params']}"]
 
     # M1's replica, sharing s1 and the well
-    (d, g, s, b), params = oriented(devices["mr1"], v)
-    lines += [f"vgr gr 0 dc {v[g]:.9g}", f"vdr nr 0 dc {v[d]:.9g}", "rnr nr ddr 1 noisy=0",
-              f"xmr1 ddr gr s1 w1 {devices['mr1'].model} {params}"]
+    lines += [f"vgr gr 0 dc {one['replica_gate']:.9g}", f"vdr nr 0 dc {one['replica_drain']:.9g}",
+              "rnr nr ddr 1 noisy=0", f"xmr1 ddr gr s1 w1 {devices['mr1'].model} {one['replica']}"]
 
     # stages 2 and 3, cascoded
     for k in (2, 3):
-        bottom, cascode = devices[f"m{k}"], devices[f"m{k}c"]
-        (db, gb, sb, bb), pb = oriented(bottom, v)
-        (dc, gc, sc, bc), pc = oriented(cascode, v)
-        lines += [f"vg{k} g{k} 0 dc {v[gb]:.9g} ac 1", f"vw{k} w{k} 0 dc {v[bb]:.9g}",
-                  f"vc{k} c{k} 0 dc {v[gc]:.9g}", f"vd{k} n{k} 0 dc {v[dc]:.9g}",
-                  f"rn{k} n{k} dd{k} 1 noisy=0",
-                  f"xm{k} x{k} g{k} 0 w{k} {bottom.model} {pb}",
-                  f"xm{k}c dd{k} c{k} x{k} w{k} {cascode.model} {pc}"]
+        stage = bias[k]
+        lines += [f"vg{k} g{k} 0 dc {stage['gate']:.9g} ac 1", f"vw{k} w{k} 0 dc {stage['well']:.9g}",
+                  f"vc{k} c{k} 0 dc {stage['cascode_gate']:.9g}",
+                  f"vd{k} n{k} 0 dc {stage['drain']:.9g}", f"rn{k} n{k} dd{k} 1 noisy=0",
+                  f"xm{k} x{k} g{k} 0 w{k} {devices[f'm{k}'].model} {stage['params']}",
+                  f"xm{k}c dd{k} c{k} x{k} w{k} {devices[f'm{k}c'].model} {stage['cascode']}"]
 
     lines += [".control", "op"]
     for name in DEVICES:
@@ -228,22 +237,15 @@ def block_deck(env, devices, point, mode):
 
     # dc transfer of each block against its gate, and against its drain
     for k in (1, 2, 3):
-        lines += [f"dc vg{k} {v_of(lines, k) - SWEEP:.6g} {v_of(lines, k) + SWEEP:.6g} 0.005",
+        gate = bias[k]["gate"]
+        lines += [f"dc vg{k} {gate - SWEEP:.6g} {gate + SWEEP:.6g} 0.005",
                   f"wrdata transfer{k}_{mode}.dat -i(vd{k})", "setplot const"]
-    low = {1: v[oriented(devices["m1"], v)[0][2]] + 0.02, 2: 0.02, 3: 0.02}
     for k in (1, 2, 3):
-        drain = float([line for line in lines if line.startswith(f"vd{k} ")][0].split()[4])
-        lines += [f"dc vd{k} {low[k]:.6g} {drain + SWEEP:.6g} 0.005",
+        low, high = bias[k]["source"] + 0.02, bias[k]["drain"] + SWEEP
+        lines += [f"dc vd{k} {low:.6g} {high:.6g} 0.005",
                   f"wrdata drain{k}_{mode}.dat -i(vd{k})", "setplot const"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def v_of(lines, k):
-    for line in lines:
-        if line.startswith(f"vg{k} "):
-            return float(line.split()[4])
-    raise FitError(f"no gate source for stage {k}")
 
 
 def read_transfer(path):
@@ -296,8 +298,8 @@ def fit_knee(vds, current, vdsop, iop):
 
 
 def stage_parameters(env, devices, point, mode, folder):
-    v = point
-    deck = block_deck(env, devices, point, mode)
+    bias = block_bias(devices, point)
+    deck = block_deck(env, devices, bias, mode)
     values = run(folder, f"blocks_{mode}.cir", deck)
     names = [f"{n}_{p}" for n in DEVICES for p in DEVICE_PROBES]
     names += ["y21_2", "y21_3", "sout_1", "sout_2", "sout_3", "sout_4", "i1_op", "i2_op", "i3_op"]
@@ -332,7 +334,7 @@ def stage_parameters(env, devices, point, mode, folder):
     for k, name in ((1, "m1"), (2, "m2"), (3, "m3")):
         vg, current = read_transfer(folder / f"transfer{k}_{mode}.dat")
         vgs_op = x[f"{name}_vgs"]
-        vsource = v_of(deck.splitlines(), k) - vgs_op
+        vsource = bias[k]["gate"] - vgs_op
         scale, vt, nvt, theta = fit_transfer(vg - vsource, current, vgs_op, x[f"i{k}_op"])
         p.update({f"vop{k}": vgs_op, f"vt{k}": vt, f"nvt{k}": nvt, f"theta{k}": theta})
         fitted = ekv(vg - vsource, scale, vt, nvt, theta)
@@ -343,16 +345,10 @@ def stage_parameters(env, devices, point, mode, folder):
     # drain headroom from each block's drain sweep
     for k in (1, 2, 3):
         vd, current = read_transfer(folder / f"drain{k}_{mode}.dat")
-        if k == 1:
-            source = v[oriented(devices["m1"], v)[0][2]]
-            vds, vdsop = vd - source, x["m1_vds"]
-        else:
-            vds, vdsop = vd, float([line for line in deck.splitlines()
-                                    if line.startswith(f"vd{k} ")][0].split()[4])
+        vds, vdsop = vd - bias[k]["source"], bias[k]["drain"] - bias[k]["source"]
         v0, width, _ = fit_knee(vds, current, vdsop, x[f"i{k}_op"])
         p.update({f"iop{k}": x[f"i{k}_op"], f"vdsop{k}": vdsop, f"vknee{k}": v0, f"wknee{k}": width})
 
-    p["id"] = {k: x[f"i{k}_op"] for k in (1, 2, 3)}
     p["devices"] = {n: {q: x[f"{n}_{q}"] for q in DEVICE_PROBES} for n in DEVICES}
     return p
 
