@@ -549,8 +549,10 @@ def gmid_within_table(folder, corner, device, l, vds, vbs, id_w, gmid, vds_span=
     (V), clipped to the table's axes. The box's ends, its centre and every VDS and VBS row inside
     it are evaluated, and a length between two table rows is interpolated (Table.at_density). The
     lowest value is then multiplied by 1 - tolerance and the highest by 1 + tolerance. The default
-    of 5 % covers the kit's width bins, since the tables are swept with 5 um fingers (M1's 12 um
-    fingers read 4 % below them at tt).
+    of 5 % covers a finger width that differs a little from the table's (M3's 6 um fingers on the
+    5 um table move gm/ID by less than 1 % at tt). A length or width in another bin of the kit's
+    model needs a table of its own: M1's 0.165 um is a row of the nfet table, and its 12 um fingers
+    have a table of their own.
 
     Raises GmidError when the table is missing, when l, vds, vbs or id_w lies outside the table's
     axes at any point of the box, or when gmid is not a positive number, so an undecided case never

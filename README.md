@@ -153,4 +153,4 @@ bench that the crossings miss (`benches/crossings.toml`, outside CI).
 | `rfmeas/` | S-parameters, stability, noise figure, two-tone IIP3 and gm/ID tables |
 | `signoff/` | configurations, the copy of the locked limits, `pending` |
 | `tests/` | pytest, with `cases/` and the planted faults in `faults/` |
-| `doc/` | `design_review.rst`, `design_notes.rst`, `sweeps.rst` and the plots (made by `doc/plots.py`, `doc/gmid_plots.py` and `layout/plot.py`) |
+| `doc/` | `datasheet.rst`, `design_review.rst`, `design_notes.rst`, `sweeps.rst`, `model_records.rst` (generated) and the plots (made by `doc/plots.py`, `doc/datasheet_plots.py`, `doc/gmid_plots.py`, `model/records.py` and `layout/plot.py`) |
