@@ -98,18 +98,17 @@ datasheet-plots: venv
 # corner cards are copied to model/cards for users of the model.
 MODEL_CORNERS := tt_1v0_27c ss_0v9_0c ss_0v9_70c ff_1v1_0c ff_1v1_70c
 
+# A missed row still leaves its files, so each run's verdict is kept in its log and the loop goes on.
 model-records: tables extracted
 	@rm -rf build/model && mkdir -p build/model/cards
 	@for corner in $(MODEL_CORNERS); do \
-	  mkdir -p build/model/extracted/$$corner; \
 	  for bench in model sp_high noise_high; do \
 	    signoff sim signoff/lna.toml $$bench --corner $$corner > build/model/$${bench}_$$corner.txt 2>&1; \
-	    cp build/signoff/lna.sim.$$bench/spec/$$bench/$$corner/*.s2p \
-	       build/signoff/lna.sim.$$bench/spec/$$bench/$$corner/noise.dat \
-	       build/signoff/lna.sim.$$bench/spec/$$bench/$$corner/lna_fit.model \
-	       build/model/extracted/$$corner/ 2>/dev/null || true; \
 	  done; \
-	  mv build/model/extracted/$$corner/lna_fit.model build/model/cards/$$corner.model; \
+	  run=build/signoff/lna.sim; out=build/model/extracted/$$corner; mkdir -p $$out; \
+	  cp $$run.model/spec/model/$$corner/lna_fit.model build/model/cards/$$corner.model; \
+	  cp $$run.sp_high/spec/sp_high/$$corner/coarse.s2p $$run.sp_high/spec/sp_high/$$corner/other.s2p $$out/; \
+	  cp $$run.noise_high/spec/noise_high/$$corner/noise.dat $$out/; \
 	done
 	$(PYTHON) model/records.py build/model doc $$(git rev-parse --short HEAD)
 	@mkdir -p model/cards && cp build/model/cards/*.model model/cards/
