@@ -12,14 +12,16 @@ xm1c d vc x well sky130_fd_pr__nfet_01v8_lvt L=0.15 W=240 nf=40 ad=34.8 as=36.54
 xmr xr ib vss well sky130_fd_pr__nfet_01v8 L=0.18 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xmrc ib vc xr well sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
-* replica node ac ground, gate feed 300 ohm
-* The low gate feed damps the Lb series resonance into M3's gate, which otherwise lifts the gate
-* swing tenfold and sets the IIP3. 12.8 pF keeps the replica node quiet behind it.
+* replica node ac ground, gate feed 600 ohm
+* The gate feed damps the Lb series resonance into M3's gate, which otherwise lifts the gate swing
+* tenfold and sets the IIP3. Its own noise enters at M3's gate, so it is no lower than the package
+* stability needs once the output shunt and the vss2 tie take the loop gain. 12.8 pF keeps the
+* replica node quiet behind it.
 * The replica node and the p-well return to gate_ground, the second stage's ground that M3's
 * drive is referred to, and not to vss. On vss they fed the output current's bounce on the vss
 * bond wire back into M3's gate and body, and K fell to 0.63 near 3 GHz with 1 nH grounds.
 xcb ib gate_ground sky130_fd_pr__cap_mim_m3_1 w=80 l=80
-xrb ib g sub sky130_fd_pr__res_high_po w=4 l=2.39
+xrb ib g sub sky130_fd_pr__res_high_po w=4 l=6.12
 
 * cascode gate at vdd, 10k x 2 pF
 xrc vdd vc sub sky130_fd_pr__res_high_po w=0.35 l=9.8

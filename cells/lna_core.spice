@@ -15,6 +15,13 @@
 * tie at all.
 xrj1 vssin vss vss sky130_fd_pr__res_high_po w=4 l=2.4
 
+* second ground tie, 15 ohm to vss
+* The supply decaps bridge vss2 (vd1, vd2) and vss (vdd, vd3) through the filter resistors, and
+* with the two bond wires they make a tank near 3 GHz in which M3's gate (on vss2) and source (on
+* vss) sit on opposite ends. With a long input bond the LNA oscillated there. The tie damps the
+* tank at about its 13 ohm characteristic impedance.
+xrj2 vss2 vss vss sky130_fd_pr__res_high_po w=40 l=0.58
+
 * input dc block, 12 pF
 xcin rfin s1 sky130_fd_pr__cap_mim_m3_1 w=77.46 l=77.46
 
@@ -45,12 +52,19 @@ xcs2 lb_b dm3 pw vdd vss vss2 i3 vss cs_stage3
 xr3 dm3 d3 vss sky130_fd_pr__res_high_po w=20 l=0.55
 xcout dm3 rfout sky130_fd_pr__cap_mim_m3_1 w=77.46 l=77.46
 
-* output damper, 100 ohm and 0.1 pF
-* With every finger of the cascode its own device, BSIM4's body resistors sit in parallel and the
-* output's abs(S22) reached 1.01 near 10 GHz in low power at the slow corners. The damper loads the
-* output there and costs under 0.05 dB in the band.
-xrsh dm3 dsh vss sky130_fd_pr__res_high_po w=6 l=0.58
-xcsh dsh vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* output damper, 60 ohm and 1 pF
+* Its corner near 2.7 GHz pulls the gain peak of M3's gate resonance below the band's own peak in
+* both modes, and it loads the output near 10 GHz, where BSIM4's body resistors, in parallel across
+* the cascode's fingers, took abs(S22) past 1 in low power.
+xrsh dm3 dsh vss sky130_fd_pr__res_high_po w=10 l=0.58
+xcsh dsh vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* high-gain output shunt
+* The switch's own channel is the shunt, about 30 ohm at tt. Its resistance rises on slow, hot
+* silicon, so it takes least gain where the noise figure is worst. The excess high gain is spent here,
+* after M2, because every dB taken before M2 costs noise.
+xsw rfout sw_gate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xrsw mode sw_gate vss sky130_fd_pr__res_high_po w=0.35 l=9.8
 
 * bias
 xbank ibias mode i1 i2 i3 ibb vdd vss bias_bank

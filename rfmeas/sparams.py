@@ -27,10 +27,13 @@ def band_figures(network, band=BAND):
     require_span(freq, band, what="band grid")
     gain = gain_db(network)
     gain_min, gain_min_freq = worst(freq, gain, "min", band)
+    gain_max, gain_max_freq = worst(freq, gain, "max", band)
     s11_max, s11_max_freq = worst(freq, s11_db(network), "max", band)
     return {
         "gain_min_db": gain_min,
         "gain_min_ghz": gain_min_freq / 1e9,
+        "gain_max_db": gain_max,
+        "gain_max_ghz": gain_max_freq / 1e9,
         "s11_max_db": s11_max,
         "s11_max_ghz": s11_max_freq / 1e9,
         "gain_1g6_db": value_at(freq, gain, CENTER),
@@ -38,21 +41,21 @@ def band_figures(network, band=BAND):
 
 
 def oob_excess(network, band=BAND, span=STABILITY_SPAN):
-    """Highest gain over the span points outside the band minus the lowest gain in the band.
+    """Highest gain over the span points outside the band minus the highest gain in the band.
 
     A band edge point within FREQ_TOL is in the band, as in band_mask. The figure is met at 0 dB
-    or below.
+    or below, that is when the gain does not peak out of band.
     """
     freq = network.f
     require_span(freq, span, what="span grid")
     gain = gain_db(network)
-    band_min, _ = worst(freq, gain, "min", band)
+    band_max, _ = worst(freq, gain, "max", band)
     outside = ~band_mask(freq, band) & band_mask(freq, span)
     if not outside.any():
         raise MeasurementError("no point of the span outside the band")
     peak, peak_freq = worst(freq[outside], gain[outside], "max", span)
     return {
-        "oob_excess_db": peak - band_min,
+        "oob_excess_db": peak - band_max,
         "oob_peak_ghz": peak_freq / 1e9,
     }
 

@@ -9,7 +9,7 @@ from rfmeas.common import MeasurementError
 CASES = Path(__file__).parent / "cases"
 Z0 = 50.0
 COARSE = np.linspace(0.1e9, 10e9, 991)
-FIGURES = ["gain_min_db", "gain_min_ghz", "s11_max_db", "s11_max_ghz", "gain_1g6_db",
+FIGURES = ["gain_min_db", "gain_min_ghz", "gain_max_db", "gain_max_ghz", "s11_max_db", "s11_max_ghz", "gain_1g6_db",
            "oob_excess_db", "oob_peak_ghz", "k_min", "k_min_ghz", "delta_max", "delta_max_ghz"]
 DROP_FIGURES = ["other_gain_1g6_db", "drop_1g6_db", "drop_min_db", "drop_max_db"]
 
@@ -114,6 +114,19 @@ def test_gain_min_at_either_edge(tmp_path, s2p_file, low, high, worst_ghz):
     assert figures["gain_min_ghz"] == pytest.approx(worst_ghz, abs=1e-9)
 
 
+@pytest.mark.parametrize("low, high, peak_ghz", [(14.0, 12.0, 0.8), (12.0, 14.0, 2.5)])
+def test_gain_max_at_either_edge(tmp_path, s2p_file, low, high, peak_ghz):
+    gain = np.full(len(COARSE), 10.0)
+    gain[nearest(COARSE, 0.8e9)] = low
+    gain[nearest(COARSE, 2.5e9)] = high
+    gain[nearest(COARSE, 2.51e9)] = 30.0
+    path = write_gain_profile(s2p_file, tmp_path / "edges.s2p", COARSE, gain)
+
+    figures = sparams.band_figures(common.read_touchstone(path))
+    assert figures["gain_max_db"] == pytest.approx(14.0, abs=1e-6)
+    assert figures["gain_max_ghz"] == pytest.approx(peak_ghz, abs=1e-9)
+
+
 @pytest.mark.parametrize("low, high, worst_ghz", [(-5.0, -8.0, 0.8), (-8.0, -5.0, 2.5)])
 def test_s11_max_at_either_edge(tmp_path, s2p_file, low, high, worst_ghz):
     s11 = np.full(len(COARSE), -20.0)
@@ -191,15 +204,16 @@ def test_value_at_takes_a_point_within_tolerance():
 
 # out-of-band gain
 
-def band_and_outside(freq, band_min=9.0, outside=0.0):
-    """10 dB in the band with one 9 dB point at 1.2 GHz, a flat level outside it."""
+def band_and_outside(freq, band_max=11.0, outside=0.0):
+    """10 dB in the band with a 9 dB dip at 1.2 GHz and a band_max peak at 1.9 GHz, flat outside."""
     gain = np.where(common.band_mask(freq), 10.0, outside)
-    gain[nearest(freq, 1.2e9)] = band_min
+    gain[nearest(freq, 1.2e9)] = 9.0
+    gain[nearest(freq, 1.9e9)] = band_max
     return gain
 
 
 @pytest.mark.parametrize("below, above, excess, peak_ghz", [
-    (None, 13.0, 4.0, 3.0), (12.0, None, 3.0, 0.5), (12.0, 15.0, 6.0, 3.0), (15.0, 12.0, 6.0, 0.5)])
+    (None, 13.0, 2.0, 3.0), (12.0, None, 1.0, 0.5), (12.0, 15.0, 4.0, 3.0), (15.0, 12.0, 4.0, 0.5)])
 def test_oob_excess_picks_the_highest_side(tmp_path, s2p_file, below, above, excess, peak_ghz):
     gain = band_and_outside(COARSE)
     for ghz, peak in ((0.5, below), (3.0, above)):
@@ -212,23 +226,41 @@ def test_oob_excess_picks_the_highest_side(tmp_path, s2p_file, below, above, exc
     assert figures["oob_peak_ghz"] == pytest.approx(peak_ghz, abs=1e-9)
 
 
-def test_oob_excess_below_the_band_minimum_is_negative(tmp_path, s2p_file):
+def test_oob_excess_is_taken_against_the_band_peak(tmp_path, s2p_file):
+    # 10.5 dB at 3 GHz lies above the band's 9 dB dip and below its 11 dB peak, so no gain
+    # peaks out of band.
+    gain = band_and_outside(COARSE)
+    gain[nearest(COARSE, 3.0e9)] = 10.5
+    path = write_gain_profile(s2p_file, tmp_path / "between.s2p", COARSE, gain)
+
+    figures = sparams.oob_excess(common.read_touchstone(path))
+    assert figures["oob_excess_db"] == pytest.approx(-0.5, abs=1e-6)
+    assert figures["oob_peak_ghz"] == pytest.approx(3.0, abs=1e-9)
+
+
+def test_oob_excess_of_a_flat_response_is_zero(tmp_path, s2p_file):
+    path = write_gain_profile(s2p_file, tmp_path / "flat.s2p", COARSE, 10.0)
+    figures = sparams.oob_excess(common.read_touchstone(path))
+    assert figures["oob_excess_db"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_oob_excess_below_the_band_is_negative(tmp_path, s2p_file):
     gain = band_and_outside(COARSE)
     gain[nearest(COARSE, 4.0e9)] = 5.0
     path = write_gain_profile(s2p_file, tmp_path / "low.s2p", COARSE, gain)
 
     figures = sparams.oob_excess(common.read_touchstone(path))
-    assert figures["oob_excess_db"] == pytest.approx(-4.0, abs=1e-6)
+    assert figures["oob_excess_db"] == pytest.approx(-6.0, abs=1e-6)
     assert figures["oob_peak_ghz"] == pytest.approx(4.0, abs=1e-9)
 
 
 def test_oob_excess_edges(tmp_path, s2p_file):
     # Band edges are in the band and points beyond the span are left out, so the
-    # 10 GHz span edge at 12 dB is the peak.
+    # 10 GHz span edge at 23 dB is the peak, 3 dB over the 20 dB band edges.
     freq = np.linspace(0.05e9, 10.2e9, 1016)
     gain = band_and_outside(freq)
-    for ghz, value in ((0.8, 20.0), (2.5, 20.0), (0.09, 30.0), (10.01, 30.0), (10.0, 12.0),
-                       (2.51, 11.0)):
+    for ghz, value in ((0.8, 20.0), (2.5, 20.0), (0.09, 30.0), (10.01, 30.0), (10.0, 23.0),
+                       (2.51, 22.0)):
         gain[nearest(freq, ghz * 1e9)] = value
     path = write_gain_profile(s2p_file, tmp_path / "edges.s2p", freq, gain)
 
