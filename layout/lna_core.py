@@ -503,12 +503,14 @@ def lna_core():
     branch("pw", 109.0, x_pw, top_bbgen)
 
     # ports of the bias blocks at the bottom edge, in met3 down from their trunks, spread apart
+    port_x = {}
     for net, at, anchors, shift in (("ibias", bank_at, bank, 0.0), ("mode", bank_at, bank, 20.0),
                                     ("vpw", bbgen_at, bbg, 0.0), ("pw", bbgen_at, bbg, 10.0)):
         x, y = at(anchors["trunks"][net], anchors["bottom"])
         wire(cell, "met3", 0.4, (x, y + 0.3), (x, y - 2.0), (x + shift, y - 2.0),
              (x + shift, edge[1] + 0.2))
         label(cell, net, "met3", x + shift, edge[1] + 0.3)
+        port_x[net] = x + shift
 
     # vdd from the bias bank's n-well ring and bbgen's deep n-well ring, and its port
     for x, y in (bank_at(*bank["vdd"]), bbgen_at(*bbg["vdd"])):
@@ -594,6 +596,18 @@ def lna_core():
     cuts(cell, "via2", 162.6, y + 2.2, x - 0.3, y + 25.8, 0.2, 0.2)
     cuts(cell, "via2", ground[0] + 0.1, y + 2.2, ground[1] - 0.1, y + 25.8, 0.2, 0.2)
 
+    # Second ground tie, across the gap between the supply bypass (vss) and the vss2 strip. Each
+    # pad is met3 over its whole width, straight onto its ground. The upper pad stays under the
+    # stage 1 branches at 189.6, so a longer tie grows downwards.
+    tie = netlist.devices["xrj2"]
+    half = tie["w"] / 2 - 0.05
+    tie_x = ground[0] - 1.0 - tie["w"] / 2
+    vss_pad, vss2_pad = poly("xrj2", tie_x, 189.0 - tie["l"] - 2.0)
+    for _, pad_y in (vss_pad, vss2_pad):
+        via_stack(cell, tie_x - half, pad_y - 1.0, tie_x + half, pad_y + 1.0, "met1", "met3")
+    rect(cell, "met3", tie_x - half, xcdd[3], ground[1], vss_pad[1] + 1.0)
+    rect(cell, "met3", tie_x - half, vss2_pad[1] - 1.0, ground[1], 191.8)
+
     # stage 3: bias in the gap below it, farthest trunk lowest; its gate out to lb_b
     for net, name, y in (("i3", "ib", 78.4), ("pw", "pw", 79.0), ("vdd", "vdd", 79.6)):
         x, y_end = cs3_at(cs3["trunks"][name], cs3["top"])
@@ -626,16 +640,54 @@ def lna_core():
     wire(cell, "met2", 2.0, (v_x, v_y), (ring[2] - 0.5, v_y))
     cuts(cell, "via1", ring[2] - 0.9, v_y - 0.8, ring[2] - 0.1, v_y + 0.8, 0.15, 0.17)
 
-    # output damper beside xr3
+    # output damper: xrsh beside xr3, xcsh in the corner right of the output cap, on the ring
     y = xcout[3] + 6.5
     sh_dm3, sh_dsh = poly("xrsh", r3_dm3[0] + 9.0, y, turn=True)
-    xcsh = mim("xcsh", r3_dm3[0] + 14.0, y - netlist.devices["xcsh"]["l"] / 2)
+    extent = netlist.devices["xrsh"]["w"] / 2 - 1.0
+    for pad_x, _ in (sh_dm3, sh_dsh):
+        via_stack(cell, pad_x - 0.6, y - extent, pad_x + 0.6, y + extent, "met1", "met4")
+    xcsh_w, xcsh_l = netlist.devices["xcsh"]["w"], netlist.devices["xcsh"]["l"]
+    xcsh = mim("xcsh", ring[2] - 4.0 - xcsh_w, xcout[3] - xcsh_l)
     wire(cell, "met4", 1.0, (r3_dm3[0], y), sh_dm3)
-    via(cell, *sh_dm3, "met1", "met4", size=1.2)
-    via(cell, *sh_dsh, "met1", "met4", size=1.2)
-    wire(cell, "met4", 1.0, sh_dsh, (xcsh[0] + 1.0, y))
-    rect(cell, "met3", xcsh[0] - 0.6, xcsh[1] - 0.6, xcsh[2] + 0.6, v_y + 1.0)
-    tap(xcsh[0] - 0.4, v_y - 0.8, xcsh[2] + 0.4, v_y + 0.8)
+    wire(cell, "met4", 1.0, sh_dsh, (xcsh[0] + xcsh_w / 2, y), (xcsh[0] + xcsh_w / 2, xcsh[3] - 1.0))
+    rect(cell, "met3", xcsh[2], xcsh[1] - 0.6, ring[2], xcsh[3] + 0.6)
+    via_stack(cell, ring[2] - 1.0, xcsh[1], ring[2], xcsh[3], "met1", "met3")
+
+    # High-gain shunt in the substrate right of the output cap. Its p-tap ring abuts the core's
+    # ring, since overlapping strips would put two grids of contacts in one tap. The drains' bus
+    # joins the cap's bottom plate in met3 beside it.
+    switch = segment((netlist["xsw"], "vss"))
+    shunt = mos_row("core_shunt", "n", [switch], bottom=["rfout", "vss"], top=["sw_gate"],
+                    wide={"rfout": 2.0, "vss": 2.0})
+    left = xcout[2] + 1.6
+    x = left + 1.4
+    right = x + shunt.width + 1.4
+    row_y, _ = stack_rows(cell, [shunt], "p", x, ring[1] + 1.0, left, right)
+    bus_y = row_y + shunt.buses["rfout"][0]
+    rect(cell, "met2", xcout[2] + 0.6, bus_y - 1.0, x, bus_y + 1.0)
+    rect(cell, "met3", xcout[2], bus_y - 1.0, x + shunt.width + 0.1, bus_y + 1.0)
+    rect(cell, "met3", xcout[2], bus_y - 1.0, x - 0.4, xcout[1] + 8.0)
+    cuts(cell, "via2", xcout[2] + 0.7, bus_y - 0.9, x + shunt.width, bus_y + 0.9, 0.2, 0.2)
+
+    # The sources' columns go on down to the core's ring as straps. A solid fill there would make
+    # the met1 wider than 3 um, which then needs 0.28 um to the drains' columns.
+    low = row_y + shunt.buses["vss"][0] - 1.0
+    for centre, net in zip(switch.plan()[0], switch.strips):
+        if net == "vss":
+            rect(cell, "met1", x + centre - 0.25, ring[1] + 0.5, x + centre + 0.25, low + 0.2)
+
+    # switch gate: xrsw beside the shunt, and mode along the bottom in met4, in met3 under vd3
+    gate_y = row_y + shunt.buses["sw_gate"][0]
+    sw_gate, sw_mode = poly("xrsw", right + 3.0, gate_y, turn=True)
+    wire(cell, "met2", 0.3, (x + shunt.width, gate_y), sw_gate)
+    dot(cell, "via1", *sw_gate)
+    via(cell, *sw_mode, "met1", "met4")
+    mode_y = ring[1] + 2.0
+    wire(cell, "met4", 0.5, sw_mode, (sw_mode[0], mode_y), (182.0, mode_y))
+    wire(cell, "met3", 0.5, (170.0, mode_y), (182.0, mode_y))
+    wire(cell, "met4", 0.5, (port_x["mode"], mode_y), (170.0, mode_y))
+    for x in (port_x["mode"], 170.0, 182.0):
+        via(cell, x, mode_y, "met3", "met4")
 
     # output: rfout on the output cap's bottom plate; vss on xcf3's
     tap(255.0, xcout[1] - 0.47, 275.0, xcout[1] - 0.27)

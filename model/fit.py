@@ -17,7 +17,8 @@ from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.netlist import GROUNDS, NetlistError, flatten, number, read_subckts, rf_devices  # noqa: E402
+from model.netlist import (GROUNDS, NetlistError, flatten, number, output_switch,  # noqa: E402
+                           read_subckts, rf_devices)
 from rfmeas.gmid import GmidError, gmid_within_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -113,10 +114,13 @@ def inductors():
     return INDUCTORS
 
 
+CORE_PORTS = ("rfin", "s1", "d1", "vd1", "lg_a", "lg_b", "d2", "vd2", "lb_a", "lb_b", "d3", "vd3",
+              "rfout", "mode", "ibias", "vpw", "pw", "vdd")
+
+
 def lna_lines():
     """The LNA flat at top level: the core and its inductors, supply, reference and mode."""
-    lines = ["xcore rfin s1 d1 vd1 lg_a lg_b d2 vd2 lb_a lb_b d3 vd3 rfout mode ibias vpw pw vdd "
-             "0 0 0 lna_core"]
+    lines = ["xcore " + " ".join(CORE_PORTS) + " 0 0 0 lna_core"]
     for name, (nets, henries) in inductors().items():
         a, b = ("0" if n in GROUNDS else n for n in nets)
         lines.append(f"{name} {a} {b} ind_q10 ind={henries:.6g}")
@@ -125,8 +129,7 @@ def lna_lines():
 
 
 def probe_net(net):
-    return f"v(xcore.{net})" if net not in ("rfin", "s1", "d1", "vd1", "lg_a", "lg_b", "d2", "vd2",
-                                            "lb_a", "lb_b", "d3", "vd3", "rfout") else f"v({net})"
+    return f"v({net})" if net in CORE_PORTS else f"v(xcore.{net})"
 
 
 def var(name):
@@ -135,8 +138,8 @@ def var(name):
 
 # operating point of the LNA
 
-def operating_points(env, sources, devices, folder):
-    nets = sorted({n for d in devices.values() for n in d.nets} - set(GROUNDS))
+def operating_points(env, sources, elements, folder):
+    nets = sorted({n for e in elements for n in e.nets} - set(GROUNDS))
     lines = ["* operating point of the LNA, both modes", f".include {env['SIGNOFF_HEADER']}"]
     lines += lna_includes(sources)
     lines += ["vrfin rfin 0 0", "rrfout rfout 0 50"] + lna_lines()
@@ -351,6 +354,52 @@ def stage_parameters(env, devices, point, mode, folder):
 
     p["devices"] = {n: {q: x[f"{n}_{q}"] for q in DEVICE_PROBES} for n in DEVICES}
     return p
+
+
+# high-gain output switch
+
+def switch_feed(elements, switch):
+    """The kit resistors that drive the switch's gate."""
+    gates = {device.nets[1] for device in switch}
+    return [e for e in elements if passive_kind(e) == "r" and gates & set(e.nets[:2])]
+
+
+def switch_deck(env, switch, feed, point, mode):
+    """The switch alone at the LNA's bias: its drain on a 1 ohm sense, its gate behind its own feed."""
+    floating = {device.nets[1] for device in switch} & {n for e in feed for n in e.nets[:2]}
+
+    def node(net):
+        if net in GROUNDS:
+            return "0"
+        return "dd" if net == "rfout" else "n_" + var(net)
+
+    lines = [f"* output switch, mode {mode}", f".include {env['SIGNOFF_HEADER']}",
+             f"vd n 0 dc {point['rfout']:.9g} ac 1", "rn n dd 1 noisy=0"]
+    held = sorted({n for e in switch + feed for n in e.nets} - set(GROUNDS) - {"rfout"} - floating)
+    lines += [f"v_{var(net)} {node(net)} 0 dc {point[net]:.9g}" for net in held]
+    for k, element in enumerate(switch + feed):
+        nets = " ".join(node(n) for n in element.nets)
+        params = " ".join(f"{key}={value}" for key, value in element.params.items())
+        lines.append(f"x{k} {nets} {element.model} {params}")
+
+    lines += [".control", "op", f"ac lin 1 {F_COMPARE:.6g} {F_COMPARE:.6g}",
+              "let sense = v(dd)", "let y = 1 / sense - 1", "let yr = real(y)", "let yi = imag(y)",
+              "let sense_sq = mag(sense) * mag(sense)", "print yr", "print yi", "print sense_sq",
+              f"noise v(dd) vd lin 3 {F_COMPARE - 1e7:.6g} {F_COMPARE + 1e7:.6g}", "setplot noise1",
+              "let sout = onoise_spectrum[1] * onoise_spectrum[1]", "print sout", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def switch_parameters(env, switch, feed, point, mode, folder):
+    """Conductance, capacitance and noise conductance of the switch at rfout in one mode."""
+    values = run(folder, f"switch_{mode}.cir", switch_deck(env, switch, feed, point, mode))
+    x = require(values, ["yr", "yi", "sense_sq", "sout"], f"switch_{mode}")
+    kt4 = 4 * BOLTZMANN * (float(env["SIGNOFF_TEMP"]) + 273.15)
+
+    # The 1 ohm sense is not a short beside the switch's 30 ohm, so its noise voltage is referred
+    # back through the same divider that the ac sense voltage measures.
+    return {"gsw": x["yr"], "csw": x["yi"] / (2 * math.pi * F_COMPARE),
+            "gnsw": x["sout"] / x["sense_sq"] / kt4}
 
 
 # passives of the core, each at this corner
@@ -598,9 +647,13 @@ def main():
         raise FitError("no lna_core in the netlist or the cells")
     elements = flatten(subckts, "lna_core")
     devices = rf_devices(elements)
+    switch = output_switch(elements)
+    feed = switch_feed(elements, switch)
 
-    points = operating_points(env, sources, devices, folder)
+    points = operating_points(env, sources, list(devices.values()) + switch + feed, folder)
     stage = {mode: stage_parameters(env, devices, points[mode], mode, folder) for mode in "hl"}
+    for mode in "hl":
+        stage[mode].update(switch_parameters(env, switch, feed, points[mode], mode, folder))
     nodes = node_map(devices)
     passive = passives(env, elements, nodes, folder)
     wires, across, lumped = wiring(elements, nodes)
@@ -622,6 +675,9 @@ def main():
         "nf_lna_db": result["nf_lna_db"],
         "gain_low_db": result["gain_low_model_db"],
         "gain_low_lna_db": result["gain_low_lna_db"],
+        "gain_low_delta_db": abs(result["gain_low_model_db"] - result["gain_low_lna_db"]),
+        "switch_on_ohm": 1 / stage["h"]["gsw"],
+        "switch_off_ff": stage["l"]["csw"] * 1e15,
         "wiring_lumped_ff": lumped * 1e15,
     }
     for mode in "hl":

@@ -47,21 +47,26 @@ module lna_model(rfin, rfout, mode, vss);
     parameter real rq2 = 280;
     parameter real cp2 = 0.4e-12;
     parameter real c2 = 2.1e-12;
-    parameter real rb3 = 300;
+    parameter real rb3 = 600;
     parameter real rc3 = 10e3;
     parameter real cc3 = 2e-12;
     parameter real rw3 = 2e3;
     parameter real cw3 = 2e-12;
     parameter real r3 = 30;
     parameter real cout = 12e-12;
-    parameter real rsh = 100;
-    parameter real csh = 0.1e-12;
+    parameter real rsh = 60;
+    parameter real csh = 1e-12;
     parameter real rf1 = 30;
     parameter real cf1 = 3e-12;
     parameter real rf2 = 30;
     parameter real cf2 = 11e-12;
     parameter real rf3 = 260;
     parameter real cf3 = 10.5e-12;
+
+    // high-gain output switch at rfout: conductance, capacitance and noise conductance
+    parameter real gsw_h = 0.0375, gsw_l = 12e-6;
+    parameter real csw_h = 73e-15, csw_l = 49e-15;
+    parameter real gnsw_h = 0.0324, gnsw_l = 12e-6;
 
     // wiring to ground on each node
     parameter real cw_rfin = 0;
@@ -376,6 +381,11 @@ module lna_model(rfin, rfout, mode, vss);
         I(dm3, dsh) <+ V(dm3, dsh) / rsh;
         I(dm3, dsh) <+ white_noise(fourkt / rsh, "rsh");
         I(dsh, vss) <+ csh * ddt(V(dsh, vss));
+
+        // high-gain output switch
+        I(rfout, vss) <+ mix(gsw_h, gsw_l, h) * V(rfout, vss)
+                         + mix(csw_h, csw_l, h) * ddt(V(rfout, vss));
+        I(rfout, vss) <+ white_noise(fourkt * mix(gnsw_h, gnsw_l, h), "sw");
 
         // wiring
         I(rfin, vss) <+ cw_rfin * ddt(V(rfin, vss));

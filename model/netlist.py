@@ -6,6 +6,8 @@ from pathlib import Path
 
 KIT_PREFIX = "sky130_fd_pr__"
 GROUNDS = ("vss", "vssin", "vss2")
+RF_NETS = ("rfin", "s1", "d1", "dm1", "lg_a", "lg_b", "d2", "dm2", "lb_a", "lb_b", "d3", "dm3",
+           "dsh", "rfout")
 
 
 class NetlistError(RuntimeError):
@@ -172,3 +174,20 @@ def rf_devices(elements):
         devices[f"m{stage}"] = bottom
         devices[f"m{stage}c"] = cascode
     return devices
+
+
+def output_switch(elements):
+    """The high-gain shunt: every nfet from rfout to ground whose gate is driven from off the RF path."""
+    switch = []
+    for element in elements:
+        if not is_nfet(element):
+            continue
+        drain, gate, source, _ = element.nets
+        ends = {drain, source}
+        if "rfout" in ends and len(ends) == 2 and ends - {"rfout"} <= set(GROUNDS) \
+                and gate not in RF_NETS + GROUNDS:
+            switch.append(element)
+    if not switch:
+        raise NetlistError("no output switch: no nfet with its drain on rfout, its source on ground "
+                           "and its gate off the RF nets")
+    return switch

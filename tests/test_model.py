@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model import fit
-from model.netlist import NetlistError, flatten, read_subckts, rf_devices
+from model.netlist import NetlistError, flatten, output_switch, read_subckts, rf_devices
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = [ROOT / "cells" / f"{name}.spice" for name in fit.CELLS]
@@ -20,6 +20,8 @@ X38 dm1 xcg_g s1 xcg_well sky130_fd_pr__nfet_01v8 l=0.165 w=240 nf=20 ad=36 as=3
 X135 s1 s1 s1 xcg_well sky130_fd_pr__nfet_01v8 l=0.165 w=48 nf=4 ad=10 as=57 pd=73 ps=393
 X1259 xcg_dr i1 s1 xcg_well sky130_fd_pr__nfet_01v8 l=0.165 w=12 nf=1 ad=3.6 as=1.8 pd=24.6 ps=12.3
 X9 rfin s1 sky130_fd_pr__cap_mim_m3_1 w=77.46 l=77.46
+X1301 vss xsw_g rfout vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=13 as=11.6 pd=95 ps=85
+X1302 mode xsw_g vss sky130_fd_pr__res_high_po w=0.35 l=9.8
 Cw0 d1 dm1 1.33f
 Cw1 rfin s1 0.5p
 Cw2 dm1 vss 5.2e-15
@@ -47,6 +49,39 @@ def test_extracted_devices_found_by_connection(tmp_path):
     assert devices["m1"].path == "x38"
     assert devices["mr1"].path == "x1259"
     assert devices["m3"].path == "x20" and devices["m3c"].path == "x21"
+
+
+def test_schematic_switch_found():
+    elements = flatten(read_subckts(CELLS), "lna_core")
+    switch = output_switch(elements)
+    assert [device.path for device in switch] == ["xsw"]
+    assert [resistor.path for resistor in fit.switch_feed(elements, switch)] == ["xrsw"]
+
+
+def test_extracted_switch_found_by_connection(tmp_path):
+    elements = extracted(tmp_path)
+    switch = output_switch(elements)
+    assert [device.path for device in switch] == ["x1301"]
+    assert [resistor.path for resistor in fit.switch_feed(elements, switch)] == ["x1302"]
+
+
+def test_switch_bench_leaves_the_gate_on_its_feed(tmp_path):
+    elements = extracted(tmp_path)
+    switch = output_switch(elements)
+    feed = fit.switch_feed(elements, switch)
+    point = {"rfout": 0.0, "mode": 1.0, "xsw_g": 1.0}
+    deck = fit.switch_deck({"SIGNOFF_HEADER": "header.spice"}, switch, feed, point, "h")
+    assert "v_mode n_mode 0 dc 1" in deck
+    assert "v_xsw_g" not in deck
+    assert "x0 0 n_xsw_g dd 0 sky130_fd_pr__nfet_01v8" in deck
+
+
+def test_clamp_on_rfout_is_not_the_switch(tmp_path):
+    text = EXTRACTED.replace("X1301 vss xsw_g rfout", "X1301 vss rfout rfout")
+    path = tmp_path / "core.spice"
+    path.write_text(text)
+    with pytest.raises(NetlistError, match="no output switch"):
+        output_switch(flatten(read_subckts([path]), "lna_core"))
 
 
 def test_model_nodes_of_the_extracted_core(tmp_path):
