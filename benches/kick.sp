@@ -5,7 +5,8 @@ kick: a 1 mA, 100 ps current kick into rfin of the packaged LNA, high-gain mode
 .include benches/package.spice
 
 * package, at the lowest K of the package range (ff_1v1_0c, 1 nH grounds, 2 nH supply)
-.param lvdd=2n lgnd=1n lvssin=0 lvss2=0 lvss=0
+.param lvdd=2n lgnd=1n
+.param lvssin={lgnd} lvss2={lgnd} lvss={lgnd}
 
 * supply, reference, mode
 vdd vdd 0 {vdd}
@@ -18,8 +19,8 @@ rsrc rfin 0 50
 rload rfout 0 50
 ikick 0 rfin pulse(0 1m 1u 20p 20p 100p 1)
 
-xdut rfin rfout mode ibias vpw pw vdd 0 package_bond lvdd={lvdd} lvssin={lvssin > 0 ? lvssin : lgnd}
-+ lvss2={lvss2 > 0 ? lvss2 : lgnd} lvss={lvss > 0 ? lvss : lgnd}
+xdut rfin rfout mode ibias vpw pw vdd 0 package_bond lvdd={lvdd} lvssin={lvssin} lvss2={lvss2}
++ lvss={lvss}
 
 .control
 set num_threads=1

@@ -5,8 +5,9 @@ noise_reg: noise figure in the package against a 50 ohm source at 290 K, supply 
 .include benches/package.spice
 
 * package
-* lgnd bonds every ground pad whose own bond (lvssin, lvss2, lvss) is left at 0
-.param lgnd=0.5n lvssin=0 lvss2=0 lvss=0
+* every ground pad on lgnd unless its own bond is set
+.param lgnd=0.5n
+.param lvssin={lgnd} lvss2={lgnd} lvss={lgnd}
 
 * supply, reference, mode
 vdd vdd 0 {vdd}
@@ -19,8 +20,8 @@ vsrc src 0 dc 0 ac 1
 rsrc src rfin 50
 rload rfout 0 50 noisy=0
 
-xdut rfin rfout mode ibias vpw pw 0 package_regulator lvssin={lvssin > 0 ? lvssin : lgnd}
-+ lvss2={lvss2 > 0 ? lvss2 : lgnd} lvss={lvss > 0 ? lvss : lgnd}
+xdut rfin rfout mode ibias vpw pw 0 package_regulator lvssin={lvssin} lvss2={lvss2}
++ lvss={lvss}
 
 .control
 set num_threads=1

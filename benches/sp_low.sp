@@ -15,6 +15,10 @@ v2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 xdut rfin rfout mode ibias vpw pw vdd 0 0 0 lna
 
+* KLU takes the per-finger netlist's sweeps 2.4 times faster; the noise decks keep the default
+* solver, which KLU breaks.
+.options klu
+
 .control
 set num_threads=1
 

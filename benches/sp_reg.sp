@@ -5,8 +5,9 @@ sp_reg: S-parameters and stability in the package, supply from the on-chip regul
 .include benches/package.spice
 
 * package and mode
-* lgnd bonds every ground pad whose own bond (lvssin, lvss2, lvss) is left at 0
-.param lgnd=0.5n lvssin=0 lvss2=0 lvss=0 high_gain=1
+* every ground pad on lgnd unless its own bond is set
+.param lgnd=0.5n high_gain=1
+.param lvssin={lgnd} lvss2={lgnd} lvss={lgnd}
 
 * supply, reference, mode
 vdd vdd 0 {vdd}
@@ -18,8 +19,12 @@ vbody vpw pw 0
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 v2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-xdut rfin rfout mode ibias vpw pw 0 package_regulator lvssin={lvssin > 0 ? lvssin : lgnd}
-+ lvss2={lvss2 > 0 ? lvss2 : lgnd} lvss={lvss > 0 ? lvss : lgnd}
+xdut rfin rfout mode ibias vpw pw 0 package_regulator lvssin={lvssin} lvss2={lvss2}
++ lvss={lvss}
+
+* KLU takes the per-finger netlist's sweeps 2.4 times faster; the noise decks keep the default
+* solver, which KLU breaks.
+.options klu
 
 .control
 set num_threads=1
