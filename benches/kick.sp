@@ -4,7 +4,7 @@ kick: a 1 mA, 100 ps current kick into rfin of the packaged LNA, high-gain mode
 .include cells/lna.spice
 .include benches/package.spice
 
-* package, at the lowest K of the package range (ff_1v1_0c, 1 nH grounds, 2 nH supply)
+* package, at the lowest K of the package range (ss_0v9_0c, 1 nH grounds, 2 nH supply)
 .param lvdd=2n lgnd=1n
 .param lvssin={lgnd} lvss2={lgnd} lvss={lgnd}
 

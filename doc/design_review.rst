@@ -7,7 +7,7 @@ case (R1 to R13). A second reading of the plan added case S1. The first whole ci
 as a user would, in a package model and at the crossings of the specification's ranges, and its
 measurement package was tried against small code slips (C1 to C9). The changed plan that came of
 C1 and C2 (new ground pads, filtered supplies, cascodes) was given to one more reviewer with the
-specification alone (P1 and on). The drawn core was then run the way an SoC integrator would use
+specification alone (Q1 and on, numbered P1 and on until the package review took those ids). The drawn core was then run the way an SoC integrator would use
 it, over a range of packages and supplies (D1 to D4, E5). Once the changed grounds stood on the
 schematic, one more reviewer was given the specification, the changed plan, the schematic
 netlists and the package model, and worked cases in its own ngspice runs of the schematic (G1 to
@@ -190,14 +190,14 @@ Magic's own netlist in ``signoff/lna_core.toml``, and the rest is the schematic.
      - The shared reader and band helpers live in ``rfmeas.common``.
      - reading
      - fixed
-   * - P1
+   * - Q1
      - high
      - M1's gate bias leaves the i1 pfet legs too little room at 0.9 V on slow or cold silicon, so
        M1 runs below its current there.
      - None in the circuit yet; M1's current was kept for the match and the noise figure.
      - ``bias_bank_dc`` row ``bank_headroom`` in ``make crossings``
      - open: 42 to 46 mV against 56 mV at fs_0v9_0c, ss_0v9_0c and ss_0v9_0c_lowrc, listed in ``signoff/pending``; every LNA row is met there
-   * - P2
+   * - Q2
      - high
      - M1's bias ratio cannot hold 10 %, because Ls's resistance lifts M1's source and the replica's
        drain does not follow the supply.
@@ -205,7 +205,7 @@ Magic's own netlist in ``signoff/lna_core.toml``, and the rest is the schematic.
        shorted rfin does not bypass Ls.
      - ``bias_ratio`` at 0.9 and 1.1 V, 0 and 70 C, rfin open, on 50 ohm and shorted
      - not seen: 8.3 % at worst (ff at 1.1 V and 70 C)
-   * - P3
+   * - Q3
      - medium
      - The supply filters (30 ohm with 3 pF for vd1) take little RF current off the vdd bond wire
        below about 1.8 GHz, so the plan's claim that the bond wire carries only DC is false.
@@ -213,7 +213,7 @@ Magic's own netlist in ``signoff/lna_core.toml``, and the rest is the schematic.
        the filters' damping and the ground ties, and is shown by the package rows.
      - the package rows of ``signoff/lna_core.toml`` (D1)
      - fixed in the text; the package range is D1
-   * - P4
+   * - Q4
      - low
      - A later mixer sharing vpw would put its ripple on M1's body, and through gmb onto rfin
        (about -21 dB from vpw to rfin, by the reviewer's hand estimate).

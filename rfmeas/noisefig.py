@@ -62,7 +62,11 @@ def band_figures(freq, nf, band=BAND):
 
 
 def read_contributions(path):
-    """Integrated output noise of each element from `print all` in ngspice's noise2 plot."""
+    """Integrated output noise of each element from `print all` in ngspice's noise2 plot.
+
+    Returns the shares of output noise power, largest first, and the elements whose integral
+    ngspice gave as NaN.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
@@ -76,17 +80,28 @@ def read_contributions(path):
             values[name] = float(value.split()[0])
         except (ValueError, IndexError):
             raise MeasurementError(f"{path}: not a number in {line.strip()!r}") from None
-    total = values.pop("onoise_total", None)
-    if not total or not math.isfinite(total) or total <= 0:
+    if "onoise_total" not in values:
         raise MeasurementError(f"{path}: no onoise_total")
+    total = values.pop("onoise_total")
 
     # an element's own total, not its parts (".id", "_thermal" and so on)
     def has_parent(name):
         return any(name != other and name.startswith(other) and name[len(other)] in "._"
                    for other in values)
+    elements = {name: value for name, value in values.items() if not has_parent(name)}
+
+    # ngspice integrates each density as a power law between points, and a notch one step deep
+    # overflows that to NaN. The spectrum itself is sound, so the total is rebuilt from the rest.
+    unintegrated = sorted(name[len("onoise_total") + 1:]
+                          for name, value in elements.items() if math.isnan(value))
+    if unintegrated and math.isnan(total):
+        total = math.sqrt(sum(value ** 2 for value in elements.values() if not math.isnan(value)))
+    if not math.isfinite(total) or total <= 0:
+        raise MeasurementError(f"{path}: onoise_total is {total}")
+
     shares = {name[len("onoise_total") + 1:]: (value / total) ** 2
-              for name, value in values.items() if not has_parent(name)}
-    return sorted(shares.items(), key=lambda item: item[1], reverse=True)
+              for name, value in elements.items() if not math.isnan(value)}
+    return sorted(shares.items(), key=lambda item: item[1], reverse=True), unintegrated
 
 
 def measure(path, rs=50.0):
@@ -105,7 +120,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        shares = read_contributions(args.contributions) if args.contributions else []
+        shares, unintegrated = (read_contributions(args.contributions) if args.contributions
+                                else ([], []))
     except (MeasurementError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -113,6 +129,8 @@ def main(argv=None):
     if code == 0:
         for name, share in shares[:args.top]:
             print(f"noise share {100 * share:5.1f} % {name}")
+        for name in unintegrated:
+            print(f"noise share not integrated by ngspice (NaN) {name}")
     return code
 
 

@@ -137,9 +137,31 @@ def test_nf_at_1g6_on_and_off_grid(tmp_path, wrdata_file):
 def test_shares_are_of_noise_power():
     # ngspice's noise2 plot for a 50 ohm source into 150 ohm. Its totals are rms volts, and the
     # source resistor r1 gives 3/4 of the output noise power.
-    shares = noisefig.read_contributions(CASES / "divider_contributions.txt")
+    shares, unintegrated = noisefig.read_contributions(CASES / "divider_contributions.txt")
     assert [name for name, _ in shares] == ["r1", "r2"]
     assert [share for _, share in shares] == pytest.approx([0.75, 0.25], abs=1e-3)
+    assert unintegrated == []
+
+
+def test_nan_integral_is_named_and_left_out(tmp_path):
+    # a third resistor whose integral ngspice returned as NaN, and so the total too
+    text = (CASES / "divider_contributions.txt").read_text()
+    text = text.replace("onoise_total = 7.884177e-07", "onoise_total = -nan")
+    text += "onoise_total_r3 = -nan\nonoise_total_r3_thermal = -nan\n"
+    path = tmp_path / "contributions.txt"
+    path.write_text(text)
+    shares, unintegrated = noisefig.read_contributions(path)
+    assert [name for name, _ in shares] == ["r1", "r2"]
+    assert [share for _, share in shares] == pytest.approx([0.75, 0.25], abs=1e-3)
+    assert unintegrated == ["r3"]
+
+
+def test_nan_total_without_a_nan_element_fails(tmp_path):
+    text = (CASES / "divider_contributions.txt").read_text()
+    path = tmp_path / "contributions.txt"
+    path.write_text(text.replace("onoise_total = 7.884177e-07", "onoise_total = nan"))
+    with pytest.raises(MeasurementError):
+        noisefig.read_contributions(path)
 
 
 # broken or truncated files
