@@ -439,23 +439,25 @@ to vss). The damper answers the per-finger netlist's low-power abs(S22) of 1.007
 fingers. It brings abs(S22) to 0.88 at worst and costs under 0.05 dB in the band. A 3 ohm series
 resistor did the same for 0.2 to 0.3 dB of low-power gain.
 
-On Magic's own netlist (``signoff run signoff/lna_core.toml`` on commit 1600976) the package rows
-give:
+On Magic's own netlist (``signoff run signoff/lna_core.toml`` on commit 1600976, before the gain
+plan of section "Gain plan and unequal ground bonds") the package rows gave:
 
 * Supply from the regulator: K 1.24 or more in high gain (ss_0v9_0c, 1 nH grounds) and 2.79 or
   more in low power, abs(delta) 0.74 at most.
-* Supply on a bond wire: K 1.39 or more in low power. In high gain K is 1.03 or more everywhere
-  except at ff_1v1_0c with 1 nH grounds and a 1 or 2 nH supply, where it is 0.86 and 0.67 near
-  2.8 GHz. That row stays in ``signoff/pending``.
+* Supply on a bond wire: K 1.39 or more in low power. In high gain K was 1.03 or more everywhere
+  except at ff_1v1_0c with 1 nH grounds and a 1 or 2 nH supply, where it was 0.86 and 0.67 near
+  2.8 GHz. The gain plan closed that row.
 * Nominal package (0.5 nH grounds and RF ports): S21 16.1 dB or more in high gain and 7.6 dB or
   more in low power, S11 -7.11 dB at worst (ff_1v1_0c, high gain, 1 nH supply), NF 5.24 dB at
   worst (ss_0v9_70c), with both supplies.
 
-The ``kick`` bench at the point of lowest K (1 mA for 100 ps into rfin, ff_1v1_0c, high gain,
-1 nH grounds, 2 nH supply, 50 ohm at both ports) gives 279 mV pp at rfout in the 20 ns after the
-kick and 2.75 nV pp 150 ns later, so the ring decays (``signoff sim signoff/lna.toml kick --corner
-ff_1v1_0c`` on commit 1600976, merged extraction). A K below 1 says that some passive source or
-load would make the LNA oscillate, not that it does so between 50 ohm ports.
+The ``kick`` bench runs at the point of lowest K over every package row after the gain plan
+(ss_0v9_0c, high gain, 1 nH grounds, 2 nH supply, 50 ohm at both ports): 1 mA for 100 ps into
+rfin gives 110.8 mV pp at rfout in the 20 ns after the kick and 14.7 nV pp 150 ns later, 137.6 dB
+down, so the ring decays (``signoff sim signoff/lna.toml kick --corner ss_0v9_0c`` on commit
+a2f2e25, merged extraction). Before the gain plan the same bench at its lowest point then
+(ff_1v1_0c) gave 279 mV pp and 2.75 nV pp. A K below 1 would say that some passive source or load
+makes the LNA oscillate, not that it does so between 50 ohm ports.
 
 Gain peak above the band
 ------------------------
@@ -647,3 +649,10 @@ Benches
   fingers is clean, so the leg has an odd finger count.
 * ngspice loads an OSDI model from ``.spiceinit`` with ``osdi FILE``. ``pre_osdi`` is a control
   command and is not known there.
+* ``noise_reg`` at ff_1v1_0c with 0.5 nH grounds returned the whole ``.noise`` integral as NaN,
+  with every device's integral finite but one, the body-resistance term of the mode inverter's
+  pfet in the bias bank, whose spectral density has a notch one frequency step wide; ngspice's
+  power-law integration overflows across it. The noise post now names such an element in its
+  output, leaves it out and rebuilds the total from the finite ones; a NaN total with no NaN
+  element still fails. With it the bench reads NF 3.89 dB there (``signoff sim
+  signoff/lna_core.toml noise_reg --corner ff_1v1_0c --at lgnd=0.5n``, per-finger extraction).

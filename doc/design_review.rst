@@ -7,14 +7,24 @@ case (R1 to R13). A second reading of the plan added case S1. The first whole ci
 as a user would, in a package model and at the crossings of the specification's ranges, and its
 measurement package was tried against small code slips (C1 to C9). The changed plan that came of
 C1 and C2 (new ground pads, filtered supplies, cascodes) was given to one more reviewer with the
-specification alone (Q1 and on, numbered P1 and on until the package review took those ids). The drawn core was then run the way an SoC integrator would use
-it, over a range of packages and supplies (D1 to D4, E5). Once the changed grounds stood on the
-schematic, one more reviewer was given the specification, the changed plan, the schematic
-netlists and the package model, and worked cases in its own ngspice runs of the schematic (G1 to
-G8). Part of its work ran on an intermediate schematic with Lb at 28 nH, and the rows say where.
-The table keeps each fault, the fix, the test or run that covers it, and where it stands. Statuses give the figures of ``signoff run`` of each configuration on
-commit 1600976: extracted means the merged extraction of ``signoff/lna.toml``, per finger means
-Magic's own netlist in ``signoff/lna_core.toml``, and the rest is the schematic.
+specification alone (Q1 to Q4, numbered P1 to P4 until the package review took those ids). The
+drawn core was then run the way an SoC integrator would use it, over a range of packages and
+supplies (D1 to D4, E5). Once the changed grounds stood on the schematic, one more reviewer was
+given the specification, the changed plan, the schematic netlists and the package model, and
+worked cases in its own ngspice runs of the schematic (G1 to G8). Part of its work ran on an
+intermediate schematic with Lb at 28 nH, and the rows say where. The package work was then run
+with unequal ground bonds and its gain cut on scratch copies of the per-finger netlist (P1 to P5).
+Once the gain plan that answers P1 and P2 stood on the schematic, one more reviewer helper was
+given the specification, the changed plan and the design notes' section on the gain plan, and
+tried by reasoning to break it in the package, at the mode change and at start-up (H1 to H14). It
+ran no netlist of the LNA.
+
+The table keeps each fault, the fix, the test or run that covers it, and where it stands. Unless
+a row names another commit, statuses give the figures of ``signoff run`` of each configuration on
+commit 1600976 for R1 to G8, and on the circuit of commit 7eb4a7f (the gain plan, drawn) for D1 to
+D4, G2, G3, G7, G8, P1 to P5 and H1 to H14. Extracted means the merged extraction of
+``signoff/lna.toml``, per finger means Magic's own netlist in ``signoff/lna_core.toml``, and the
+rest is the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +43,9 @@ Magic's own netlist in ``signoff/lna_core.toml``, and the rest is the schematic.
      - Every gain is S21 between 50 ohm ports. M3 keeps more low-power current than M2. The drop
        between modes is printed by ``sp_high``.
      - ``sp_high``, ``sp_low`` at every corner
-     - fixed, extracted: low power 7.58 dB at worst (ff_1v1_70c), high gain 17.68 dB at worst (ss_0v9_70c), drop 10.7 dB at 1.6 GHz (tt)
+     - fixed, extracted: low power 7.58 dB at worst (ff_1v1_70c), high gain 17.68 dB at worst
+       (ss_0v9_70c), drop 10.7 dB at 1.6 GHz (tt), on commit 1600976; after the gain plan (P2),
+       low power 8.71 dB and high gain 14.04 dB at worst, extracted
    * - R2
      - high
      - Replicas at 1/40 gave a 7 to 12% stage current error and a gain sigma near 0.8 dB, so all
@@ -230,9 +242,9 @@ Magic's own netlist in ``signoff/lna_core.toml``, and the rest is the schematic.
        netlist.
      - ``k_bond_*``, ``delta_bond_*``, ``k_regulator_*``, ``delta_regulator_*`` in
        ``signoff/lna_core.toml``; ``kick`` at the lowest K
-     - in part, per finger: the regulator rows and low power hold (K 1.24 or more); high gain on a
-       bond wire holds except at ff_1v1_0c with 1 nH grounds and a 1 or 2 nH supply (K 0.86 and
-       0.67), listed in ``signoff/pending``; the kick there decays
+     - fixed, per finger, after the gain plan (P1, P2): lowest K 1.47 in high gain on a bond wire
+       (ss_0v9_0c, 1 nH grounds, 2 nH supply), 2.24 behind the regulator, 1.75 in low power;
+       the kick at the lowest K decays (design notes, section "Stability over the package range")
    * - D2
      - high
      - S11 at the package pin was -5.8 dB at ff_1v1_0c with 0.5 nH grounds and RF ports and the
@@ -241,8 +253,8 @@ Magic's own netlist in ``signoff/lna_core.toml``, and the rest is the schematic.
        S11 and NF with both supplies.
      - ``gain_*_bond``, ``s11_*_bond``, ``nf_high_bond`` and the ``_regulator`` rows in
        ``signoff/lna_core.toml``
-     - fixed, per finger: S11 -7.11 dB at worst (ff_1v1_0c, 1 nH supply), NF 5.24 dB, S21 16.1
-       and 7.6 dB at worst
+     - fixed, per finger: S11 -7.89 dB at worst in high gain (1 nH supply) and -7.95 dB behind
+       the regulator, -8.82 dB in low power, NF 5.24 dB, S21 13.59 and 8.80 dB at worst
    * - D3
      - medium
      - On Magic's per-finger netlist low-power abs(S22) reached 1.007 to 1.011 near 10 GHz at the
@@ -259,8 +271,9 @@ Magic's own netlist in ``signoff/lna_core.toml``, and the rest is the schematic.
        -20.5 dBm.
      - A row for the out-of-band gain; the attempts are recorded in the design notes.
      - ``out_of_band_high``, ``out_of_band_low`` in ``signoff/lna_core.toml``; ``iip3``
-     - open: 3.95 to 4.75 dB above the band's lowest (high gain), listed in ``signoff/pending``
-       after three attempts; IIP3 -20.48 dBm
+     - fixed, per finger, with the figure of P3 and the output damper of the gain plan: the peak
+       out of band stands 0.84 dB (high gain) and 0.58 dB (low power) under the band's peak at
+       worst (ss_0v9_0c); IIP3 -21.81 dBm at tt, extracted (-20.48 dBm before the gain plan)
    * - E5
      - medium
      - A pad-by-pad package grid is 3,240 runs, a lossless RF bond leaves K unchanged, and vdd held
@@ -284,13 +297,13 @@ Magic's own netlist in ``signoff/lna_core.toml``, and the rest is the schematic.
      - Low-power S21 at the pins was 5.97 dB at ss_0v9_70c with Lb at 28 nH.
      - Lb stays at 17.5 nH.
      - ``gain_low_bond``, ``gain_low_regulator``
-     - fixed: 8.56 dB at worst, per finger
+     - fixed: 8.80 dB at worst, per finger
    * - G3
      - high
      - High-gain S11 at the pins was -6.83 to -6.96 dB at ff_1v1_0c with the supply bond.
      - The input tie at 300 ohm.
      - ``s11_high_bond``
-     - fixed: -7.11 dB, per finger
+     - fixed: -7.89 dB at worst, per finger
    * - G4
      - medium
      - The regulator's 0.2 nH ground path formed a loop of two inductors with the vss bond, on which
@@ -316,9 +329,10 @@ Magic's own netlist in ``signoff/lna_core.toml``, and the rest is the schematic.
      - With unequal ground bonds the lowest K on the schematic was 1.175 (vssin 1 nH, vss2 0.2 nH,
        vss 1 nH, 2 nH supply, ff_1v1_0c), below the plan's 1.2 target, and the equal-pad rows never
        see that set.
-     - None yet.
-     - the reviewer's runs only
-     - open
+     - The 15 ohm tie from vss2 to vss (P1) and the gain plan (P2).
+     - the unequal-pad rows ``k_unequal_*`` of ``signoff/lna_core.toml``
+     - fixed, per finger: lowest K over the six unequal corners 1.47 with the 2 nH supply and 2.24
+       behind the regulator (high gain)
    * - G8
      - low
      - NF at the pins at ss_0v9_70c was 5.37 dB and peaks at 2.5 GHz, not at 0.8 GHz as the plan's
@@ -326,3 +340,142 @@ Magic's own netlist in ``signoff/lna_core.toml``, and the rest is the schematic.
      - None in the circuit.
      - ``nf_high_bond``
      - noted: 5.24 dB at the pins, per finger, peaking at 0.8 GHz with the supply bond; 5.34 dB at 2.2 GHz between ideal ports
+   * - P1
+     - high
+     - With unequal ground bonds high gain oscillated: (vssin, vss2, vss) = (1, 0.5, 0.2) nH gave
+       K 0.22 at 2.92 GHz at ss_0v9_0c with the supply on a 1 nH bond, and 0.48 behind the
+       regulator. The package rows tied the three pads to one inductance and never saw it.
+     - Each ground pad its own deck parameter. The loop budget put the resonator in the vss2 and
+       vss bonds with the supply decaps between them, not in the input pad; a 15 ohm tie from
+       vss2 to vss damps it (design notes, section "Gain plan and unequal ground bonds").
+     - ``k_unequal_*``, ``delta_unequal_*`` in ``signoff/lna_core.toml``
+     - fixed, per finger: high gain K 1.47 (2 nH supply) and 2.24 (regulator) at worst over the six
+       unequal corners; low power 2.26 and 5.09; abs(delta) 0.74 at most
+   * - P2
+     - high
+     - High gain carried 21.7 to 24.3 dB over the band at tt against a 9 dB limit, and every
+       package failure sat near its 3 GHz peak.
+     - An nfet switch at rfout, on in high gain, whose channel is the shunt; M3's gate feed at
+       600 ohm; the output damper at 60 ohm with 1 pF. Three attempts are recorded in the design
+       notes.
+     - ``gain_high_max``, ``k_bond_high``, ``nf_high``, ``gain_low``
+     - fixed, per finger: high gain at most 19.81 dB at tt, 14.02 dB at its lowest (ss_0v9_70c);
+       ``k_bond_high`` met with K 1.47 at worst, above the 1.2 aim on every package row; NF
+       5.27 dB per finger and 5.33 dB extracted at worst; low power 9.00 dB at worst. NF stays
+       above the 5.2 dB aim.
+   * - P3
+     - medium
+     - The out-of-band rows compared the highest S21 outside the band with the band's lowest,
+       which no wideband response meets, since S21 just outside an edge equals S21 at the edge.
+     - The figure is the highest S21 outside 0.8 to 2.5 GHz less the highest inside, at most
+       0 dB; ``rfmeas.sparams`` tests it on known networks. The old figure and its pending rows
+       are gone.
+     - ``out_of_band_high``, ``out_of_band_low``; ``tests/test_sparams.py``
+     - fixed, per finger: -0.84 dB (high gain) and -0.58 dB (low power) at worst (ss_0v9_0c)
+   * - P4
+     - low
+     - A 50 mV step of the regulator-fed supply in 10 ns at tt, high gain: rfout 9.2 mV pp in the
+       first 50 ns, decaying. Passes.
+     - None.
+     - the review's run only, on the circuit before the gain plan
+     - noted; not run again here
+   * - P5
+     - low
+     - The README said the crossings had not been run since the package work, while the recorded
+       sweeps gave a later run.
+     - The sentence brought up to date, and the crossings run again on the final circuit.
+     - ``make crossings``
+     - fixed (README and ``doc/sweeps.rst``)
+   * - H1
+     - high
+     - The output damper stays on in low power, and its loss could take low-power gain under the
+       specification's limit.
+     - None needed.
+     - ``gain_low``, ``gain_low_bond``, ``gain_low_regulator``
+     - not seen: 9.00 dB at worst per finger, 8.71 dB extracted
+   * - H2
+     - high
+     - The design notes gave figures of plain ngspice runs made while designing, not of the
+       sign-off of the drawn result.
+     - The sign-off of every configuration is given with its figures.
+     - ``signoff run`` of the three configurations
+     - fixed (design notes, section "Gain plan and unequal ground bonds")
+   * - H3
+     - medium
+     - The unequal pads are run with the 2 nH supply and the regulator only; a shorter supply
+       bond moves the tank.
+     - None yet.
+     - none; the equal-ground rows cover 0.5 and 1 nH supplies
+     - open
+   * - H4
+     - medium
+     - Mutual inductance between bond wires is not in the package model, and a coupling between
+       bonds could move the loop.
+     - None in the core; the datasheet states that the package rows have no coupled bonds.
+     - none
+     - open
+   * - H5
+     - medium
+     - The core has no ESD scheme, and the new 15 ohm tie between two ground pads and the switch
+       at rfout would carry an ESD event's current.
+     - For the SoC's pad ring; the tie is a 40 um wide poly resistor.
+     - none
+     - open
+   * - H6
+     - medium
+     - The substrate under the core could join vss2 and vss, so the drawn tie would not be the
+       only path.
+     - None needed.
+     - LVS of the extracted core, which keeps vss2 and vss apart
+     - not seen in the extraction; no sweep of the substrate path was made
+   * - H7
+     - medium
+     - While mode falls, the switch can be off before the stage currents have fallen, so for a
+       moment high-gain currents run without the shunt.
+     - None; the tie alone held K 1.91 at the worst unequal point in the design runs.
+     - none in the time domain
+     - open, in part covered by the design runs
+   * - H8
+     - medium
+     - Start-up is run with ideal grounds and supply, not inside the package.
+     - None yet.
+     - none
+     - open
+   * - H9
+     - medium
+     - NF with the reference at 19 uA may pass the limit once the gain plan is in.
+     - For the reference-range work that follows.
+     - none yet
+     - open, passed to the bias work
+   * - H10
+     - medium
+     - S11 at the package pin after the change was not given.
+     - Rows at the pin.
+     - ``s11_high_bond``, ``s11_high_regulator``, ``s11_low_bond``, ``s11_low_regulator``
+     - fixed, per finger: -7.89 dB at worst; at 19 and 21 uA not run, passed to the bias work
+   * - H11
+     - low
+     - The switch's source and the damper must return to vss, the output stage's ground, and not
+       to vss2, or they carry the output current across the tie.
+     - Both return to vss in the cell.
+     - LVS of the extracted core
+     - fixed
+   * - H12
+     - low
+     - In high gain the switch gives rfout a DC path to vss, so a DC-coupled load is shorted.
+     - The datasheet states that the load on rfout must be AC-coupled.
+     - the datasheet
+     - fixed in the text
+   * - H13
+     - low
+     - No S22 figure is given, while the shunt sets the output match in high gain.
+     - None yet.
+     - none
+     - open
+   * - H14
+     - low
+     - Where the regulator's capacitor returns is not stated for the SoC, and it is part of the
+       tank that the 15 ohm tie damps.
+     - None yet; the package model fixes where it returns.
+     - ``sp_reg``
+     - open
