@@ -12,7 +12,7 @@ RESULTS := $(addprefix lna:,$(BENCHES)) $(addprefix lna_core:,$(PACKAGE_BENCHES)
 CONFIGS := signoff/lna.toml signoff/lna_core.toml signoff/lna_bias.toml
 
 .PHONY: all venv tables gmid-plots layout extracted results pytest signoff test mismatch vpw-sweep crossings \
-	datasheet-plots model-records clean
+	datasheet-plots datasheet-table model-records clean
 
 all: results
 
@@ -89,11 +89,17 @@ vpw-sweep: extracted
 # SIGNOFF_FLAGS="-j 3" holds the run to three simulations at a time on a shared machine.
 crossings: venv
 	signoff run $(SIGNOFF_FLAGS) benches/crossings.toml
+	$(PYTHON) doc/crossings_table.py build/signoff/crossings doc/crossings.rst
 
 # The datasheet's plots read the folders of `signoff run signoff/lna.toml` and `make mismatch`. Both
 # runs must be the latest, because `make results` writes its tt samples where `make mismatch` does.
 datasheet-plots: venv
 	$(PYTHON) doc/datasheet_plots.py build/signoff doc
+
+# The datasheet's tables of rows and of S11 at the package pin, from the folders of the three
+# sign-off runs (`make signoff`).
+datasheet-table: venv
+	$(PYTHON) doc/performance.py build/signoff doc
 
 # The model's records: a fit at every corner on the extracted core, the extracted LNA's band at
 # the same corner, and the model's P1dB and IIP3 against frequency (doc/model_records.rst). The

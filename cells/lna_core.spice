@@ -11,8 +11,7 @@
 * input ground tie, 300 ohm to vss
 * It damps the resonance of the vssin bond wire with vssin's own capacitance, which with 1 nH
 * made the input negative near 8 GHz. A lower tie lets the output stage's ground bounce reach
-* M1's gate, which closes a loop near 2.7 GHz and lowers S11 at the package pin, so vss2 has no
-* tie at all.
+* M1's gate, which closes a loop near 2.7 GHz and lowers S11 at the package pin.
 xrj1 vssin vss vss sky130_fd_pr__res_high_po w=4 l=2.4
 
 * second ground tie, 15 ohm to vss

@@ -61,8 +61,15 @@ Three more connections complete the block:
 The three grounds (``vss``, ``vssin``, ``vss2``) must each go to a pad and bond wire of their
 own. A shared pad brings back the ground loop that made the first circuit oscillate in its package
 (Design notes, section "Stability in the package"). The core joins vssin to vss through 300 ohm,
-which damps the resonance of vssin's bond wire near 8 GHz, and leaves vss2 untied. The output
-stage's replica node and p-well are bypassed to vss2, the ground that its drive comes from.
+which damps the resonance of vssin's bond wire near 8 GHz, and vss2 to vss through 15 ohm, which
+damps the tank that the two bond wires of vss2 and vss make with the supply decaps near 3 GHz
+(Design notes, section "Gain plan and unequal ground bonds"). The output stage's replica node and
+p-well are bypassed to vss2, the ground that its drive comes from.
+
+In high gain an nfet switch inside the core shunts ``rfout`` to vss, after the output's DC block.
+Its channel, about 30 ohm at tt, takes the gain that high gain does not need for its noise figure.
+The load on ``rfout`` must therefore be AC-coupled: a load that sets a DC level at the pin sees a
+path to vss in high gain.
 
 The package range over which the block is signed off is:
 
@@ -73,6 +80,9 @@ The package range over which the block is signed off is:
      - range
    * - each ground pad (vss, vssin, vss2), all three alike
      - 0.2, 0.5 or 1 nH
+   * - each ground pad on a bond of its own, unequal
+     - 0.2 or 1 nH on each of vssin, vss2 and vss in every combination, with the supply on 2 nH or
+       from the regulator; in low power vss2 at 0.5 nH and vssin and vss at 0.2 or 1 nH
    * - rfin and rfout
      - 0.5 nH each
    * - supply on a bond wire from the board
@@ -84,9 +94,10 @@ The package range over which the block is signed off is:
 The nominal application package has 0.5 nH on each ground pad and RF port, with the supply from the
 regulator or through 1 nH. Rollett K and abs(delta) are judged over the whole range, and the
 binding rows (S21 and S11 in both modes, NF) at the nominal package as well as between ideal ports.
-With the supply on a bond wire, 1 nH on each ground pad and a supply bond of 1 or 2 nH, high gain
-at ff_1v1_0c is conditionally stable (K 0.86 and 0.67 near 2.8 GHz), so such a package needs
-grounds of 0.5 nH or less, or the regulator. The reference current is taken to come from the
+Over the whole range the lowest K is 1.47, near 3.0 GHz in high gain at ss_0v9_0c with 1 nH on
+every ground pad and the supply on 2 nH (run E below), so the block is unconditionally stable in
+every package of the range. The package model holds no mutual inductance between bond wires and no
+ESD structure at the pins; neither is signed off (Design review, cases H4 and H5). The reference current is taken to come from the
 SoC's own bias block on the same die. A test chip that brings ``ibias`` to a pad should return that
 pad's capacitance to vss2 (Design review, case G1).
 
@@ -104,7 +115,8 @@ Ports
      - RF input, 50 ohm, DC-blocked on chip by 12 pF
    * - rfout
      - out
-     - RF output into 50 ohm, DC-blocked on chip
+     - RF output into an AC-coupled 50 ohm load, DC-blocked on chip, shunted to vss by a switch in
+       high gain
    * - mode
      - in
      - static CMOS level, high for high gain, low for low power
@@ -208,7 +220,9 @@ judged at the five corners below unless it names its own.
 Performance
 -----------
 
-Every figure in the tables and plots below was made by one of these runs, all on commit 1600976.
+Every figure in the tables and plots below was made by one of these runs. Runs A, B and E were
+made on commit 9dbd23c. Run C and the model records were made on the same circuit, with only
+documents and one cell comment changed since.
 
 .. list-table::
    :header-rows: 1
@@ -228,454 +242,25 @@ Every figure in the tables and plots below was made by one of these runs, all on
      - SIGNOFF PASS
    * - C
      - ``make mismatch`` (``signoff sim signoff/lna.toml gain_1g6 --corner ss_0v9_0c --samples
-       300``), on commit 7390ffd, whose circuit is that of 1600976
+       300``)
      - extracted layout, fingers merged, inside the lumped inductors
      - not a sign-off
    * - E
      - ``signoff run signoff/lna_core.toml``
      - drawn layout (DRC, LVS, area) and Magic's own extraction, every finger a device, inside the
        lumped inductors and the package model
-     - SIGNOFF OPEN, with the rows of ``signoff/pending``
+     - SIGNOFF PASS
 
-The table holds every row of the specification, locked and stretch, and every project row. The
-typical column is tt_1v0_27c (for a row over the package range, its lowest at tt), and a dash
-marks a row that is taken at other corners only. The
-worst column gives the worst figure over the row's corners, with its corner. Gains are S21, band
-figures are the worst over 0.8 to 2.5 GHz, and stability figures the worst over 0.1 to 10 GHz.
+The table holds every row of the specification, locked and stretch, and every project row. It is
+generated by ``make datasheet-table`` (``doc/performance.py``) from the values that runs A, B and E
+leave in ``build/signoff``. The typical column is tt_1v0_27c (for a row over the package range or
+the supply and temperature ends, its worst at tt), and a dash marks a row that is taken at other
+corners only. The worst column gives the worst figure over the row's corners, with its corner and,
+for a package row, the bond wires of that point: ``lgnd`` on every ground pad, ``lvssin``,
+``lvss2`` and ``lvss`` on each pad alone, ``lvdd`` on the supply. Gains are S21, band figures are
+the worst over 0.8 to 2.5 GHz, and stability figures the worst over 0.1 to 10 GHz.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 26 16 12 22 10 6 8
-
-   * - row
-     - limit
-     - typical
-     - worst (corner)
-     - view
-     - run
-     - status
-   * - **Locked rows**
-     -
-     -
-     -
-     -
-     -
-     -
-   * - gain_high, S21, high gain
-     - 9 dB min
-     - 21.71 dB
-     - 17.68 dB (ss_0v9_70c)
-     - extracted, merged
-     - A
-     - met
-   * - gain_low, S21, low power
-     - 6 dB min
-     - 11.19 dB
-     - 7.58 dB (ff_1v1_70c)
-     - extracted, merged
-     - A
-     - met
-   * - nf_high, noise figure, high gain, 290 K source
-     - 5.5 dB max
-     - 4.41 dB
-     - 5.41 dB (ss_0v9_70c)
-     - extracted, merged
-     - A
-     - met
-   * - s11_high, S11, high gain
-     - -7 dB max
-     - -8.44 dB
-     - -7.81 dB (ff_1v1_0c)
-     - extracted, merged
-     - A
-     - met
-   * - s11_low, S11, low power
-     - -7 dB max
-     - -9.17 dB
-     - -8.46 dB (ff_1v1_0c)
-     - extracted, merged
-     - A
-     - met
-   * - gain_mismatch, S21 at 1.6 GHz, high gain, each of 40 samples at ss_0v9_0c
-     - 8 dB min
-     - \-
-     - 20.08 dB (ss_0v9_0c, sample 12)
-     - extracted, merged
-     - A
-     - met
-   * - body_current, p-well junctions and clamp, larger mode, at ff_1v1_70c
-     - 100 uA max
-     - \-
-     - 0.063 uA (ff_1v1_70c)
-     - extracted, merged
-     - A
-     - met
-   * - power_high, supply power, high gain, at tt
-     - 12 mW max
-     - 8.34 mW
-     - 8.34 mW (tt_1v0_27c)
-     - extracted, merged
-     - A
-     - met
-   * - power_low, supply power, low power, at tt
-     - 5 mW max
-     - 4.80 mW
-     - 4.80 mW (tt_1v0_27c)
-     - extracted, merged
-     - A
-     - met
-   * - k_high, Rollett K, high gain
-     - 1 min
-     - 327
-     - 244 (ff_1v1_0c)
-     - extracted, merged
-     - A
-     - met
-   * - delta_high, abs(delta), high gain
-     - 1 max
-     - 0.712
-     - 0.739 (ff_1v1_0c)
-     - extracted, merged
-     - A
-     - met
-   * - k_low, Rollett K, low power
-     - 1 min
-     - 1014
-     - 736 (ff_1v1_0c)
-     - extracted, merged
-     - A
-     - met
-   * - delta_low, abs(delta), low power
-     - 1 max
-     - 0.709
-     - 0.734 (ff_1v1_0c)
-     - extracted, merged
-     - A
-     - met
-   * - function_typ, gain of a 1.6 GHz tone after power-up, high gain, at tt
-     - 9 dB min
-     - 22.08 dB
-     - 22.08 dB (tt_1v0_27c)
-     - extracted, merged
-     - A
-     - met
-   * - startup_high, the same at every corner
-     - 9 dB min
-     - 22.08 dB
-     - 17.69 dB (ss_0v9_70c)
-     - extracted, merged
-     - A
-     - met
-   * - startup_low, the same run after mode falls
-     - 6 dB min
-     - 11.41 dB
-     - 8.89 dB (ff_1v1_70c)
-     - extracted, merged
-     - A
-     - met
-   * - model_gain, model against extracted gain at 1.6 GHz, high gain
-     - 1 dB max
-     - 0.15 dB
-     - 0.20 dB (ss_0v9_0c)
-     - model and extracted, merged
-     - A
-     - met
-   * - **The same rows on Magic's own netlist**
-     -
-     -
-     -
-     -
-     -
-     -
-   * - gain_high, S21, high gain
-     - 9 dB min
-     - 21.72 dB
-     - 17.63 dB (ss_0v9_70c)
-     - extracted, per finger
-     - E
-     - met
-   * - gain_low, S21, low power
-     - 6 dB min
-     - 11.21 dB
-     - 7.87 dB (ff_1v1_70c)
-     - extracted, per finger
-     - E
-     - met
-   * - nf_high, noise figure, high gain
-     - 5.5 dB max
-     - 4.37 dB
-     - 5.34 dB (ss_0v9_70c)
-     - extracted, per finger
-     - E
-     - met
-   * - s11_high, S11, high gain
-     - -7 dB max
-     - -8.36 dB
-     - -7.69 dB (ff_1v1_0c)
-     - extracted, per finger
-     - E
-     - met
-   * - s11_low, S11, low power
-     - -7 dB max
-     - -9.08 dB
-     - -8.32 dB (ff_1v1_0c)
-     - extracted, per finger
-     - E
-     - met
-   * - k_high, Rollett K, high gain
-     - 1 min
-     - 310
-     - 228 (ff_1v1_0c)
-     - extracted, per finger
-     - E
-     - met
-   * - delta_high, abs(delta), high gain
-     - 1 max
-     - 0.712
-     - 0.739 (ff_1v1_0c)
-     - extracted, per finger
-     - E
-     - met
-   * - k_low, Rollett K, low power
-     - 1 min
-     - 948
-     - 675 (ff_1v1_0c)
-     - extracted, per finger
-     - E
-     - met
-   * - delta_low, abs(delta), low power
-     - 1 max
-     - 0.709
-     - 0.734 (ff_1v1_0c)
-     - extracted, per finger
-     - E
-     - met
-   * - **Stretch rows**
-     -
-     -
-     -
-     -
-     -
-     -
-   * - iip3, two tones at 1.6 GHz 20 MHz apart, high gain, at tt
-     - -12 dBm min
-     - -20.57 dBm
-     - -20.57 dBm (tt_1v0_27c)
-     - extracted, merged
-     - A
-     - missed
-   * - nf_high_stretch, noise figure, high gain, at tt
-     - 4.5 dB max
-     - 4.41 dB
-     - 4.41 dB (tt_1v0_27c)
-     - extracted, merged
-     - A
-     - met
-   * - **Project rows**
-     -
-     -
-     -
-     -
-     -
-     -
-   * - body_bias, vpw against vss, both modes
-     - 0.15 to 0.30 V
-     - 0.258 V
-     - 0.273 V (ss_0v9_0c), lowest 0.241 V (ff_1v1_70c)
-     - extracted, merged
-     - A
-     - met
-   * - model_gain_high, the model's S21 at 1.6 GHz, high gain
-     - 9 dB min
-     - 22.26 dB
-     - 17.86 dB (ss_0v9_70c)
-     - model of the merged extraction
-     - A
-     - met
-   * - model_gain_low, the model's S21 at 1.6 GHz, low power
-     - 6 dB min
-     - 11.40 dB
-     - 8.81 dB (ff_1v1_70c)
-     - model of the merged extraction
-     - A
-     - met
-   * - gmid_in_table, M1, M2 and M3 in both modes whose gm/ID lies outside the table's range at
-       their density
-     - 0 max
-     - 0
-     - 0 (every corner)
-     - extracted, merged
-     - A
-     - met
-   * - k_bond_high, Rollett K over the package range, supply on a bond wire, high gain
-     - 1 min
-     - 1.09 (1 nH grounds, 2 nH supply)
-     - 0.67 (ff_1v1_0c, 1 nH grounds, 2 nH supply)
-     - extracted, per finger
-     - E
-     - open
-   * - delta_bond_high, abs(delta) over the same range, high gain
-     - 1 max
-     - 0.712
-     - 0.737 (ff_1v1_0c)
-     - extracted, per finger
-     - E
-     - met
-   * - k_bond_low, Rollett K over the package range, supply on a bond wire, low power
-     - 1 min
-     - 1.43
-     - 1.39 (ss_0v9_70c, 1 nH grounds, 2 nH supply)
-     - extracted, per finger
-     - E
-     - met
-   * - delta_bond_low, abs(delta) over the same range, low power
-     - 1 max
-     - 0.709
-     - 0.733 (ff_1v1_0c)
-     - extracted, per finger
-     - E
-     - met
-   * - k_regulator_high, Rollett K over the package range, supply from the regulator, high gain
-     - 1 min
-     - 1.38
-     - 1.24 (ss_0v9_0c, 1 nH grounds)
-     - extracted, per finger
-     - E
-     - met
-   * - delta_regulator_high, abs(delta) over the same range, high gain
-     - 1 max
-     - 0.712
-     - 0.737 (ff_1v1_0c)
-     - extracted, per finger
-     - E
-     - met
-   * - k_regulator_low, Rollett K over the package range, supply from the regulator, low power
-     - 1 min
-     - 2.97
-     - 2.79 (ss_0v9_70c, 1 nH grounds)
-     - extracted, per finger
-     - E
-     - met
-   * - delta_regulator_low, abs(delta) over the same range, low power
-     - 1 max
-     - 0.709
-     - 0.733 (ff_1v1_0c)
-     - extracted, per finger
-     - E
-     - met
-   * - gain_high_bond, S21 at the pins, high gain, nominal package, supply through 1 nH
-     - 9 dB min
-     - 19.68 dB
-     - 16.14 dB (ss_0v9_70c)
-     - extracted, per finger
-     - E
-     - met
-   * - gain_low_bond, S21 at the pins, low power, the same package
-     - 6 dB min
-     - 10.14 dB
-     - 7.61 dB (ff_1v1_70c)
-     - extracted, per finger
-     - E
-     - met
-   * - s11_high_bond, S11 at the pin, high gain, the same package
-     - -7 dB max
-     - -8.03 dB
-     - -7.11 dB (ff_1v1_0c)
-     - extracted, per finger
-     - E
-     - met
-   * - s11_low_bond, S11 at the pin, low power, the same package
-     - -7 dB max
-     - -9.38 dB
-     - -8.60 dB (ff_1v1_0c)
-     - extracted, per finger
-     - E
-     - met
-   * - nf_high_bond, noise figure at the pins, high gain, the same package
-     - 5.5 dB max
-     - 4.39 dB
-     - 5.24 dB (ss_0v9_70c)
-     - extracted, per finger
-     - E
-     - met
-   * - gain_high_regulator, S21 at the pins, high gain, nominal package, supply from the regulator
-     - 9 dB min
-     - 21.47 dB
-     - 17.55 dB (ss_0v9_70c)
-     - extracted, per finger
-     - E
-     - met
-   * - gain_low_regulator, S21 at the pins, low power, the same package
-     - 6 dB min
-     - 11.24 dB
-     - 7.90 dB (ff_1v1_70c)
-     - extracted, per finger
-     - E
-     - met
-   * - s11_high_regulator, S11 at the pin, high gain, the same package
-     - -7 dB max
-     - -8.29 dB
-     - -7.63 dB (ff_1v1_0c)
-     - extracted, per finger
-     - E
-     - met
-   * - s11_low_regulator, S11 at the pin, low power, the same package
-     - -7 dB max
-     - -9.25 dB
-     - -8.77 dB (ff_1v1_0c)
-     - extracted, per finger
-     - E
-     - met
-   * - nf_high_regulator, noise figure at the pins, high gain, the same package
-     - 5.5 dB max
-     - 4.40 dB
-     - 5.25 dB (ss_0v9_70c)
-     - extracted, per finger
-     - E
-     - met
-   * - out_of_band_high, highest S21 outside 0.8 to 2.5 GHz less the band's lowest, high gain
-     - 0 dB max
-     - 4.34 dB
-     - 4.75 dB (ff_1v1_0c)
-     - extracted, per finger
-     - E
-     - open
-   * - out_of_band_low, the same in low power
-     - 0 dB max
-     - 3.89 dB
-     - 4.61 dB (ff_1v1_0c)
-     - extracted, per finger
-     - E
-     - open
-   * - bias_ratio, worst I(RF) / (20 I(replica)) error, three stages, both modes, rfin open,
-       on 50 ohm and shorted, at 0.9 and 1.1 V and 0 and 70 C
-     - 10 % max
-     - \-
-     - 8.32 % (ff, 1.1 V, 70 C)
-     - schematic
-     - B
-     - met
-   * - body_bias, vpw against vss, both modes
-     - 0.15 to 0.30 V
-     - 0.258 V
-     - 0.273 V (ss_0v9_0c), lowest 0.241 V (ff_1v1_70c)
-     - schematic
-     - B
-     - met
-   * - model_gain_high, the model's S21 at 1.6 GHz, high gain
-     - 9 dB min
-     - 23.95 dB
-     - 19.55 dB (ss_0v9_70c)
-     - model of the schematic
-     - B
-     - met
-   * - model_gain_low, the model's S21 at 1.6 GHz, low power
-     - 6 dB min
-     - 13.28 dB
-     - 10.75 dB (ff_1v1_70c)
-     - model of the schematic
-     - B
-     - met
+.. include:: performance.rst
 
 The bias ratio is judged on the schematic because the extraction holds capacitance only, so the
 operating point is the schematic's. At the tt process corner the ratio error stays between 4.4
@@ -684,9 +269,12 @@ and 5.6 % over the four ends of the supply and temperature ranges (run B).
 S-parameters and noise
 ~~~~~~~~~~~~~~~~~~~~~~
 
-At tt_1v0_27c, high gain runs from 21.71 to 24.24 dB over the band and low power from 11.19 to
-13.79 dB, a drop of 10.7 dB at 1.6 GHz. Both modes peak near 3.0 GHz, above the band, at 25.7 dB
-in high gain (run A, merged extraction).
+At tt_1v0_27c, high gain runs from 16.46 to 19.75 dB over the band and low power from 11.74 to
+14.59 dB, a drop of 4.80 dB at 1.6 GHz (run A, merged extraction). High gain spends the gain that
+its noise figure does not need in the output switch, after the second stage (Design notes, section
+"Gain plan and unequal ground bonds"). Neither mode peaks out of band: the highest S21 outside 0.8
+to 2.5 GHz stays 0.84 dB (high gain) and 0.58 dB (low power) under the highest inside it, both at
+ss_0v9_0c (run E).
 
 .. figure:: lna_s21_corners.png
 
@@ -698,10 +286,17 @@ in high gain (run A, merged extraction).
    S11 in both modes at the five corners, extracted core (fingers merged), run A. The grey line is
    the -7 dB limit.
 
-The noise figure is worst at ss_0v9_70c, 5.41 dB at 2.22 GHz on the merged extraction (run A) and
-5.34 dB at 2.20 GHz per finger (run E), within 0.2 dB of its limit. At tt_1v0_27c it is highest at
+The noise figure is worst at ss_0v9_70c, 5.33 dB at 2.16 GHz on the merged extraction (run A) and
+5.27 dB at 2.15 GHz per finger (run E), within 0.2 dB of its limit. At tt_1v0_27c it is highest at
 the low band edge, 4.41 dB at 0.8 GHz. In the nominal package NF is 5.24 dB at worst
 (ss_0v9_70c, 0.8 GHz, run E).
+
+S11 at the package pin, worst over the band and the five corners, against the bond wire on every
+ground pad and the supply's connection (run E, Magic's own extraction, RF ports on 0.5 nH). The
+specification's limit is -7 dB; its rows judge the 0.5 nH column with the 1 nH bond and the
+regulator.
+
+.. include:: s11_package.rst
 
 .. figure:: lna_noise_corners.png
 
@@ -711,14 +306,14 @@ the low band edge, 4.41 dB at 0.8 GHz. In the nominal package NF is 5.24 dB at w
 Stability
 ~~~~~~~~~
 
-Between ideal 50 ohm ports K stays in the hundreds (run E). In the nominal package with the
-supply on 1 nH it falls to 1.11 near 3.0 GHz at ff_1v1_0c in high gain. Over the package range it
-is 1.24 or more with the regulator and 1.39 or more in low power, but in high gain with the supply
-on a bond wire it falls to 0.86 and 0.67 near 2.8 GHz at ff_1v1_0c once every ground pad has 1 nH
-and the supply bond 1 or 2 nH. A 1 mA kick of 100 ps into rfin at that worst point dies away, from
-279 mV pp at rfout just after the kick to 2.75 nV pp 150 ns later (``signoff sim signoff/lna.toml
-kick --corner ff_1v1_0c`` on commit 1600976, merged extraction). abs(delta) is 0.74 at most in
-every case. The plots draw the coarse 10 MHz grid of each run. The row figures also take in the
+Between ideal 50 ohm ports K stays above 700 (run E). In the nominal package with the supply on
+1 nH it falls to 2.49 near 3.0 GHz at ff_1v1_0c in high gain. Over the whole package range,
+unequal ground bonds included, it is 1.47 or more in high gain (ss_0v9_0c, 1 nH on every ground
+pad, supply on 2 nH, near 3.0 GHz), 2.24 or more behind the regulator and 1.75 or more in low
+power. A 1 mA kick of 100 ps into rfin at that lowest point dies away, from 110.8 mV pp at rfout
+in the 20 ns after the kick to 14.7 nV pp 150 ns later (``signoff sim signoff/lna.toml kick
+--corner ss_0v9_0c`` on commit a2f2e25, whose circuit is that of run A, merged extraction).
+abs(delta) is 0.75 at most in every case. The plots draw the coarse 10 MHz grid of each run. The row figures also take in the
 1 MHz sweep around the lowest K, so they can differ from the legends in the last digit.
 
 .. figure:: lna_rollett_k.png
@@ -753,7 +348,8 @@ KLayout and LVS passed). The inductors are outside it.
 
 .. figure:: lna_core_layout.png
 
-   lna_core as drawn at commit 1600976, with its port labels (``layout/plot.py``).
+   lna_core as drawn at commit bd80065, whose layout script is that of the runs above, with its
+   port labels (``layout/plot.py``).
 
 Behavioural model
 -----------------
@@ -796,47 +392,10 @@ or start-up behaviour, body current or package, and it does not follow supply or
 between cards. Its device values are quasi-static ones at the bias point, and its passives take
 their values at 1.6 GHz.
 
-Against the extracted LNA (fingers merged) at 1.6 GHz in high gain, from the model bench of run A:
+Against the extracted LNA (fingers merged) at 1.6 GHz, from the model bench of run A
+(``make datasheet-table``):
 
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - S21 model (dB)
-     - S21 extracted (dB)
-     - difference (dB)
-     - S11 model / extracted (dB)
-     - NF model / extracted (dB)
-   * - tt_1v0_27c
-     - 22.26
-     - 22.11
-     - 0.15
-     - -8.30 / -8.46
-     - 4.01 / 4.11
-   * - ss_0v9_0c
-     - 20.77
-     - 20.57
-     - 0.20
-     - -8.54 / -8.75
-     - 3.89 / 4.02
-   * - ss_0v9_70c
-     - 17.86
-     - 17.71
-     - 0.15
-     - -9.47 / -9.63
-     - 4.95 / 5.11
-   * - ff_1v1_0c
-     - 23.47
-     - 23.33
-     - 0.15
-     - -7.68 / -7.81
-     - 3.43 / 3.51
-   * - ff_1v1_70c
-     - 20.71
-     - 20.59
-     - 0.13
-     - -8.44 / -8.53
-     - 4.33 / 4.43
+.. include:: model_compare.rst
 
 Over the band the model stays within 0.51 dB of the extracted S21 at every corner and mode, and
 reads the noise figure up to 0.23 dB low, near the top of the band at ss_0v9_70c (Model records,
@@ -857,18 +416,10 @@ records are optimistic by about that much.
 Unmet rows and missed aims
 --------------------------
 
-Every locked row is met at each of its corners, on both extractions. The IIP3 stretch row is
-missed, at -20.57 dBm against -12 dBm (tt_1v0_27c, run A), and a stretch row gates nothing. The
-noise figure stretch row is met, at 4.41 dB against 4.5 dB.
-
-Three project rows of run E are open and stand on the pending list, each after the attempts that
-Design notes records (sections "Stability over the package range" and "Gain peak above the band"):
-
-* k_bond_high: with the supply on a bond wire, 1 nH on every ground pad and a supply bond of 1 or
-  2 nH, K is 0.86 and 0.67 near 2.8 GHz at ff_1v1_0c in high gain. Every other point of the range,
-  the regulator and low power hold.
-* out_of_band_high and out_of_band_low: S21 peaks near 3.0 GHz, 3.95 to 4.75 dB (high gain) and
-  3.81 to 4.61 dB (low power) above the band's lowest S21.
+Every locked row is met at each of its corners, on both extractions, and every project row of
+runs A, B and E is met. The IIP3 stretch row is missed, at -21.81 dBm against -12 dBm
+(tt_1v0_27c, run A), and a stretch row gates nothing. The noise figure stretch row is met, at
+4.41 dB against 4.5 dB. High gain draws 8.34 mW at tt (run A).
 
 Design notes also sets aims beyond the specification, each with its recorded attempts. Runs A and
 E give these figures against them:
@@ -879,32 +430,38 @@ E give these figures against them:
    * - aim
      - figure
      - result
-   * - NF 5.2 dB max at the worst corner, and no higher than the 5.41 dB of the core before the
-       package work
-     - 5.41 dB merged (run A), 5.34 dB per finger (run E), ss_0v9_70c
+   * - NF 5.2 dB max at the worst corner, and no higher than 5.41 dB merged and 5.34 dB per
+       finger, the figures before the gain plan
+     - 5.33 dB merged (run A), 5.27 dB per finger (run E), ss_0v9_70c
      - 5.2 dB missed, no rise
    * - S11 -8.5 dB max at the worst corner
-     - -7.81 dB (ff_1v1_0c, high gain, run A)
+     - -7.83 dB (ff_1v1_0c, high gain, run A)
      - missed
-   * - high gain 15 to 20 dB at tt
-     - 21.71 to 24.24 dB (run A)
-     - missed
-   * - gain ripple 3 dB max at tt
-     - 2.53 dB (run A)
+   * - high gain at most 20 dB over the band at tt (a project row), and its lowest point 15 dB
+     - 16.46 to 19.75 dB merged (run A), 19.81 dB at most per finger (run E)
      - met
+   * - gain ripple 3 dB max at tt
+     - 3.29 dB in high gain, 2.85 dB in low power (run A)
+     - missed in high gain
    * - IIP3 -15 dBm min at 1.6 GHz
-     - -20.57 dBm (tt, run A)
+     - -21.81 dBm (tt, run A)
      - missed
    * - low power 10 dB min at tt
-     - 11.19 dB (run A)
+     - 11.74 dB (run A)
+     - met
+   * - low power 7.5 dB min at its worst corner
+     - 8.71 dB merged (ff_1v1_70c, run A), 9.00 dB per finger (run E)
+     - met
+   * - K 1.2 min at every point of every package row
+     - 1.47 (ss_0v9_0c, high gain, 1 nH grounds, 2 nH supply, run E)
      - met
 
 The noise figure's margin to the 5.5 dB limit was kept ahead of these aims.
 
 Two rows of the bias bank's own block testbench are missed at crossings of the corners that the
 specification's ranges allow. Their figures come from ``make crossings`` on the schematic, as
-recorded in Recorded sweeps (section "Crossings"), run on commit 7390ffd. Both rows stand on the
-pending list:
+recorded in Recorded sweeps (section "Crossings"), run on the circuit of commit 9dbd23c. Both rows
+stand on the pending list:
 
 * bank_headroom: the i1 bias legs keep 42 to 46 mV of source-drain voltage at fs_0v9_0c,
   ss_0v9_0c and ss_0v9_0c_lowrc, against their 56 mV saturation voltage, so M1 runs below its

@@ -536,6 +536,22 @@ orders) the lowest K on this netlist was 1.48 at ss_0v9_0c with 1 nH grounds and
 and abs(delta) stayed at or below 0.74. At the unequal point the pads now swing 0.75 V (vss2),
 0.70 V (vss), 0.53 V (vdd) and 0.75 V (vssin) per volt of EMF at 2.95 GHz.
 
+The drawn result, signed off on commit 9dbd23c (``signoff run`` of ``signoff/lna_core.toml``,
+Magic's per-finger netlist, and of ``signoff/lna.toml``, fingers merged; both SIGNOFF PASS). Per
+finger: K 1.47 or more over every package row, at ss_0v9_0c with 1 nH on every ground pad and the
+2 nH supply, 2.24 or more behind the regulator and 1.75 or more in low power, abs(delta) 0.75 at
+most; the six unequal corners give the same lowest K as the equal 1 nH grounds in high gain, and
+2.26 (2 nH supply) and 5.09 (regulator) in low power. High gain at tt is 16.53 to 19.81 dB over the
+band, the 20 dB row met by 0.19 dB, low power 9.00 dB at its worst corner (ff_1v1_70c), and the
+highest S21 out of band stays 0.84 dB (high gain) and 0.58 dB (low power) under the band's own
+peak. NF at ss_0v9_70c is 5.27 dB per finger and 5.33 dB merged, below the 5.34 and 5.41 dB that the
+issue held as ceilings; the 5.2 dB aim is missed. Merged, IIP3 at 1.6 GHz at tt is -21.81 dBm
+(-20.57 dBm before), so the -15 dBm aim is missed; which device sets the new figure (M3 into a
+lower load, or the switch's own channel) was not probed. High-gain power at tt is 8.34 mW, as
+before, because the plan moves no bias current. The gain's ripple over the band at tt grew from
+2.5 to 3.3 dB (highest at 1.02 GHz, lowest at 1.81 GHz, merged), so the earlier 3 dB ripple aim
+is now missed in high gain. No attempt was made against it in this work.
+
 Match at the package pins
 -------------------------
 
@@ -592,7 +608,9 @@ factor), the six lumped inductors with Q = 10 at 1.6 GHz, the core's resistors a
 their corner values, the extracted wiring capacitance of each RF net, and a memoryless transfer
 for each stage. The transfer is an EKV-like fit of the stage's drain current against its gate,
 with its slope at the bias pinned to gm, times a knee fitted to the stage's drain sweep. The
-``mode`` pin selects between the two fitted parameter sets.
+high-gain output switch at rfout is a conductance, a capacitance and a noise conductance, each
+fitted per mode from the switch's own operating point (on in high gain, off in low power); its
+channel is linear in the model. The ``mode`` pin selects between the two fitted parameter sets.
 
 ``model/fit.py`` is the ``model`` bench, a command bench of both sign-off configurations. It reads
 the netlist that sign-off gives it (the extracted core in ``signoff/lna.toml``, the stage cells in

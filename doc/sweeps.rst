@@ -67,146 +67,14 @@ transient at a 5 or 10 ns step, compare the supply current, vpw and the replica 
 with the operating point, and then run the 1.6 GHz tone for 200 ns from the operating point.
 
 ``make crossings`` runs ``signoff run benches/crossings.toml``. The figures below are from the
-schematic, from one run of ``make crossings SIGNOFF_FLAGS="-j 6"`` on commit 7390ffd with the block
-testbenches' port lists brought up to date, which took 1 min 4 s. Pairs are high gain / low power.
-S21 and K are the lowest over their band, NF and S11 the highest. The start-up gain and vpw are from
-``startup``, and the settled gain from ``startup_ramp``.
+schematic, from one run of ``make crossings SIGNOFF_FLAGS="-j 4"`` on the circuit of the gain plan
+(commit 9dbd23c, with only documents and one cell comment changed), which took 2 min 14 s while
+``make model-records`` shared the machine. The table is generated from that run by
+``doc/crossings_table.py``. Pairs are high gain / low power. S21 and K are the lowest over their
+band, NF and S11 the highest. The start-up gain is from ``startup``, the settled gain from
+``startup_ramp``, and vpw is the higher of the two modes in ``startup``.
 
-.. list-table::
-   :header-rows: 1
-
-   * - crossing
-     - S21 (dB)
-     - NF (dB)
-     - S11 (dB)
-     - K
-     - bias ratio (%)
-     - start-up gain (dB)
-     - settled gain (dB)
-     - vpw (V)
-     - i1 leg (mV)
-     - result
-   * - ss_0v9_0c_lowrc
-     - 18.7 / 10.6
-     - 4.17
-     - -8.5 / -8.9
-     - 351 / 1035
-     - 3.1
-     - 21.1 / 13.2
-     - 21.1 / 13.2
-     - 0.268
-     - 46
-     - i1 leg headroom missed
-   * - ss_0v9_70c_lowrc
-     - 16.2 / 7.8
-     - 5.18
-     - -9.3 / -9.9
-     - 505 / 1583
-     - 2.6
-     - 18.6 / 10.4
-     - 18.6 / 10.4
-     - 0.252
-     - 61
-     - met
-   * - ff_1v1_0c_highrc
-     - 24.8 / 13.7
-     - 3.74
-     - -7.9 / -8.5
-     - 200 / 1069
-     - 6.3
-     - 26.2 / 15.2
-     - 26.2 / 15.2
-     - 0.261
-     - 270
-     - bank start-up missed
-   * - ff_1v1_70c_highrc
-     - 22.1 / 10.7
-     - 4.60
-     - -8.6 / -9.3
-     - 229 / 1592
-     - 7.2
-     - 23.5 / 12.1
-     - 23.5 / 12.1
-     - 0.246
-     - 302
-     - met
-   * - ff_0v9_70c
-     - 18.0 / 7.3
-     - 4.84
-     - -8.8 / -9.4
-     - 458 / 2069
-     - 4.7
-     - 21.1 / 10.4
-     - 21.1 / 10.4
-     - 0.243
-     - 116
-     - met
-   * - ss_1v1_0c
-     - 24.5 / 14.3
-     - 3.88
-     - -7.7 / -8.4
-     - 176 / 741
-     - 4.1
-     - 25.4 / 15.2
-     - 25.4 / 15.2
-     - 0.270
-     - 218
-     - bank start-up missed
-   * - ss_1v1_70c
-     - 22.0 / 11.4
-     - 4.85
-     - -8.7 / -9.6
-     - 229 / 1156
-     - 4.1
-     - 22.9 / 12.2
-     - 22.9 / 12.2
-     - 0.254
-     - 238
-     - met
-   * - sf_0v9_0c
-     - 22.3 / 12.2
-     - 4.00
-     - -8.3 / -9.0
-     - 275 / 1210
-     - 6.4
-     - 24.4 / 14.4
-     - 24.4 / 14.4
-     - 0.252
-     - 94
-     - met
-   * - fs_0v9_0c
-     - 20.3 / 12.5
-     - 4.11
-     - -8.8 / -9.2
-     - 302 / 862
-     - 3.8
-     - 21.7 / 14.1
-     - 21.7 / 14.1
-     - 0.280
-     - 42
-     - i1 leg headroom missed
-   * - sf_1v1_70c
-     - 21.0 / 9.7
-     - 4.73
-     - -8.6 / -9.4
-     - 302 / 1775
-     - 5.1
-     - 23.3 / 12.0
-     - 23.3 / 12.0
-     - 0.236
-     - 310
-     - met
-   * - fs_1v1_70c
-     - 20.9 / 10.0
-     - 4.73
-     - -8.5 / -9.3
-     - 279 / 1252
-     - 6.1
-     - 22.6 / 11.7
-     - 22.6 / 11.7
-     - 0.261
-     - 238
-     - met
+.. include:: crossings.rst
 
 Every row of the LNA is met at every crossing. Two rows of the bias bank's own bench are missed,
 and both stand in ``signoff/pending``:
