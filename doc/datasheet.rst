@@ -398,10 +398,10 @@ Against the extracted LNA (fingers merged) at 1.6 GHz, from the model bench of r
 .. include:: model_compare.rst
 
 Over the band the model stays within 0.51 dB of the extracted S21 at every corner and mode, and
-reads the noise figure up to 0.23 dB low, near the top of the band at ss_0v9_70c (Model records,
-``make model-records`` on commit 1600976). Its IIP3 at 1.6 GHz in high gain at tt is -18.7 dBm,
-1.9 dB above the transistor-level two-tone bench (-20.57 dBm, run A), so the model's linearity
-records are optimistic by about that much.
+reads the highest noise figure up to 0.21 dB low, at ss_0v9_70c (Model records, ``make
+model-records`` on commit 9dbd23c). Its IIP3 at 1.6 GHz in high gain at tt is -19.9 dBm, 1.9 dB
+above the transistor-level two-tone bench (-21.81 dBm, run A), so the model's linearity records
+are optimistic by about that much. The model holds the high-gain switch as a linear conductance.
 
 .. figure:: model_band.png
 
