@@ -331,9 +331,9 @@ Mismatch
 ~~~~~~~~
 
 Run C repeats the gain_mismatch row with 300 fixed-seed samples in place of 40. S21 at 1.6 GHz
-in high gain ranged from 19.65 to 21.06 dB, with a mean of 20.53 dB and a sigma of 0.22 dB,
+in high gain ranged from 16.44 to 17.62 dB, with a mean of 17.02 dB and a sigma of 0.22 dB,
 against the 8 dB limit of every sample. Its first 40 samples use the same seeds as the row in run
-A and give the same figures.
+A, and their lowest, 16.44 dB, is the row's figure there.
 
 .. figure:: lna_mismatch.png
 

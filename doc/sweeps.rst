@@ -10,10 +10,12 @@ Gain spread under mismatch
 --------------------------
 
 ``make mismatch`` runs ``signoff sim signoff/lna.toml gain_1g6 --corner ss_0v9_0c --samples 300``.
-On commit 7390ffd, S21 at 1.6 GHz in high gain ranged from 19.65 to 21.06 dB over 300 fixed-seed
-samples, with a mean of 20.53 dB and a sigma of 0.22 dB (extracted core, fingers merged). The
-record of commit ad576b9, before the package work, gave 19.63 to 21.05 dB. The specification asks
-for at least 8 dB in each of 40 samples.
+On the circuit of the gain plan (commit 9dbd23c, with only documents and one cell comment changed),
+S21 at 1.6 GHz in high gain ranged from 16.44 to 17.62 dB over 300 fixed-seed samples, with a mean
+of 17.02 dB and a sigma of 0.22 dB (extracted core, fingers merged); the run took 27 s. The gain plan
+took 3.5 dB off the mean at this corner and left the spread as it was. The record of commit 7390ffd,
+before the gain plan, gave 19.65 to 21.06 dB, and that of commit ad576b9, before the package work,
+19.63 to 21.05 dB. The specification asks for at least 8 dB in each of 40 samples.
 
 Body current against well bias
 ------------------------------
