@@ -95,9 +95,12 @@ The nominal application package has 0.5 nH on each ground pad and RF port, with 
 regulator or through 1 nH. Rollett K and abs(delta) are judged over the whole range, and the
 binding rows (S21 and S11 in both modes, NF) at the nominal package as well as between ideal ports.
 Over the whole range the lowest K is 1.47, near 3.0 GHz in high gain at ss_0v9_0c with 1 nH on
-every ground pad and the supply on 2 nH (run E below), so the block is unconditionally stable in
-every package of the range. The package model holds no mutual inductance between bond wires and no
-ESD structure at the pins; neither is signed off (Design review, cases H4 and H5). The reference current is taken to come from the
+every ground pad and the supply on 2 nH (run E below), so the block is unconditionally stable at
+every point of the range. K is 1.2 or more at every point, the margin that the gain plan aimed at
+for bonds between the points, which were not run themselves. Unequal ground bonds
+with the supply on 0.5 or 1 nH were not run (Design review, case H3). The package model holds no
+mutual inductance between bond wires and no ESD structure at the pins; neither is signed off
+(cases H4 and H5). The reference current is taken to come from the
 SoC's own bias block on the same die. A test chip that brings ``ibias`` to a pad should return that
 pad's capacitance to vss2 (Design review, case G1).
 
@@ -272,9 +275,12 @@ S-parameters and noise
 At tt_1v0_27c, high gain runs from 16.46 to 19.75 dB over the band and low power from 11.74 to
 14.59 dB, a drop of 4.80 dB at 1.6 GHz (run A, merged extraction). High gain spends the gain that
 its noise figure does not need in the output switch, after the second stage (Design notes, section
-"Gain plan and unequal ground bonds"). Neither mode peaks out of band: the highest S21 outside 0.8
-to 2.5 GHz stays 0.84 dB (high gain) and 0.58 dB (low power) under the highest inside it, both at
-ss_0v9_0c (run E).
+"Gain plan and unequal ground bonds"). Between ideal ports neither mode peaks out of band: the
+highest S21 outside 0.8 to 2.5 GHz stays 0.84 dB (high gain) and 0.58 dB (low power) under the
+highest inside it, both at ss_0v9_0c (run E). In the package it does peak near 3 GHz: by up to
+1.74 dB in the nominal package (high gain, ss_0v9_0c, 1 nH supply) and by up to 4.59 dB with
+vssin's bond at 1 nH (high gain, ss_0v9_0c, regulator, run E). No row limits that figure (Design
+review, case P6); K stays 1.47 or more at those points.
 
 .. figure:: lna_s21_corners.png
 
@@ -297,6 +303,12 @@ specification's limit is -7 dB; its rows judge the 0.5 nH column with the 1 nH b
 regulator.
 
 .. include:: s11_package.rst
+
+S22 is not a row of the specification. Its highest value over the band at each corner, between
+ideal ports (run A, merged extraction) and in the nominal package (run E, per finger), is below.
+In high gain the switch sets the output match, and S22 is highest at the low end of the band.
+
+.. include:: s22.rst
 
 .. figure:: lna_noise_corners.png
 

@@ -13,7 +13,8 @@ supplies (D1 to D4, E5). Once the changed grounds stood on the schematic, one mo
 given the specification, the changed plan, the schematic netlists and the package model, and
 worked cases in its own ngspice runs of the schematic (G1 to G8). Part of its work ran on an
 intermediate schematic with Lb at 28 nH, and the rows say where. The package work was then run
-with unequal ground bonds and its gain cut on scratch copies of the per-finger netlist (P1 to P5).
+with unequal ground bonds and its gain cut on scratch copies of the per-finger netlist (P1 to P5,
+and P6 from the sign-off runs of the drawn result).
 Once the gain plan that answers P1 and P2 stood on the schematic, one more reviewer helper was
 given the specification, the changed plan and the design notes' section on the gain plan, and
 tried by reasoning to break it in the package, at the mode change and at start-up (H1 to H14). It
@@ -386,6 +387,17 @@ rest is the schematic.
      - The sentence brought up to date, and the crossings run again on the final circuit.
      - ``make crossings``
      - fixed (README and ``doc/sweeps.rst``)
+   * - P6
+     - medium
+     - Found in the last runs of the package work, not by a reviewer. The out-of-band rows are
+       judged between ideal ports, where the gain does not peak out of band. In the package it
+       does, near 3 GHz: by 1.74 dB in the nominal package (high gain, ss_0v9_0c, 1 nH supply),
+       and by up to 4.59 dB in high gain and 4.20 dB in low power with 1 nH on vssin's bond or on
+       every ground pad. K stays 1.47 or more at those points, so the block does not oscillate,
+       but a filter after it sees more gain near 3 GHz than in the band.
+     - None yet, and its cause was not probed. The datasheet states the figures.
+     - the package benches print ``oob_excess_db``; no row judges it
+     - open
    * - H1
      - high
      - The output damper stays on in low power, and its loss could take low-power gain under the
@@ -404,9 +416,15 @@ rest is the schematic.
      - medium
      - The unequal pads are run with the 2 nH supply and the regulator only; a shorter supply
        bond moves the tank.
-     - None yet.
-     - none; the equal-ground rows cover 0.5 and 1 nH supplies
-     - open
+     - One run, not a row: ``signoff sim signoff/lna_core.toml sp_pkg --corner
+       ss_0v9_0c,ff_1v1_0c,tt_1v0_27c --at high_gain=1 --at lvdd=0.5n,1n`` with each of lvssin,
+       lvss2 and lvss at 0.2 and 1 nH, 48 points on Magic's netlist of commit 9dbd23c. K was 1.64
+       or more (ss_0v9_0c, every pad and the supply on 1 nH), abs(delta) 0.54 at most, and S11 at
+       the pin -7.13 dB at worst (ff_1v1_0c, vssin and vss2 on 1 nH, vss on 0.2 nH). With vssin on
+       1 nH the gain in the package peaks near 3 GHz up to 4.2 dB above the band's own peak; the
+       out-of-band rows are judged between ideal ports and do not see it.
+     - that run only; no project row holds these points, and low power was not run
+     - checked once, not gated
    * - H4
      - medium
      - Mutual inductance between bond wires is not in the package model, and a coupling between
@@ -469,9 +487,12 @@ rest is the schematic.
    * - H13
      - low
      - No S22 figure is given, while the shunt sets the output match in high gain.
-     - None yet.
-     - none
-     - open
+     - ``rfmeas.sparams`` prints the highest S22 over the band, and the datasheet gives it per
+       corner between ideal ports and in the nominal package: in high gain it is -3.66 dB at
+       ff_1v1_0c between ideal ports and -3.29 dB in the package with the 1 nH supply. The
+       specification sets no limit on it.
+     - ``sp_high``, ``sp_low``, ``sp_pkg``, ``sp_reg`` (figure only, no row)
+     - stated; no limit
    * - H14
      - low
      - Where the regulator's capacitor returns is not stated for the SoC, and it is part of the

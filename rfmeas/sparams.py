@@ -22,6 +22,11 @@ def s11_db(network):
         return 20 * np.log10(np.abs(network.s[:, 0, 0]))
 
 
+def s22_db(network):
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(np.abs(network.s[:, 1, 1]))
+
+
 def band_figures(network, band=BAND):
     freq = network.f
     require_span(freq, band, what="band grid")
@@ -29,6 +34,7 @@ def band_figures(network, band=BAND):
     gain_min, gain_min_freq = worst(freq, gain, "min", band)
     gain_max, gain_max_freq = worst(freq, gain, "max", band)
     s11_max, s11_max_freq = worst(freq, s11_db(network), "max", band)
+    s22_max, s22_max_freq = worst(freq, s22_db(network), "max", band)
     return {
         "gain_min_db": gain_min,
         "gain_min_ghz": gain_min_freq / 1e9,
@@ -36,6 +42,8 @@ def band_figures(network, band=BAND):
         "gain_max_ghz": gain_max_freq / 1e9,
         "s11_max_db": s11_max,
         "s11_max_ghz": s11_max_freq / 1e9,
+        "s22_max_db": s22_max,
+        "s22_max_ghz": s22_max_freq / 1e9,
         "gain_1g6_db": value_at(freq, gain, CENTER),
     }
 

@@ -9,7 +9,8 @@ from rfmeas.common import MeasurementError
 CASES = Path(__file__).parent / "cases"
 Z0 = 50.0
 COARSE = np.linspace(0.1e9, 10e9, 991)
-FIGURES = ["gain_min_db", "gain_min_ghz", "gain_max_db", "gain_max_ghz", "s11_max_db", "s11_max_ghz", "gain_1g6_db",
+FIGURES = ["gain_min_db", "gain_min_ghz", "gain_max_db", "gain_max_ghz", "s11_max_db", "s11_max_ghz",
+           "s22_max_db", "s22_max_ghz", "gain_1g6_db",
            "oob_excess_db", "oob_peak_ghz", "k_min", "k_min_ghz", "delta_max", "delta_max_ghz"]
 DROP_FIGURES = ["other_gain_1g6_db", "drop_1g6_db", "drop_min_db", "drop_max_db"]
 
@@ -93,12 +94,12 @@ def test_unilateral_port_order(sp_run):
 
 # band picks
 
-def write_gain_profile(s2p_file, path, freq, gain_db, s11_db=-20.0, unit="Hz"):
+def write_gain_profile(s2p_file, path, freq, gain_db, s11_db=-20.0, unit="Hz", s22_db=-20.0):
     s = np.zeros((len(freq), 2, 2), dtype=complex)
     s[:, 1, 0] = db_to_mag(gain_db)
     s[:, 0, 0] = db_to_mag(s11_db)
     s[:, 0, 1] = 0.01
-    s[:, 1, 1] = 0.1
+    s[:, 1, 1] = db_to_mag(s22_db)
     return s2p_file(path, freq, s, unit)
 
 
@@ -137,6 +138,19 @@ def test_s11_max_at_either_edge(tmp_path, s2p_file, low, high, worst_ghz):
     figures = sparams.band_figures(common.read_touchstone(path))
     assert figures["s11_max_db"] == pytest.approx(-5.0, abs=1e-6)
     assert figures["s11_max_ghz"] == pytest.approx(worst_ghz, abs=1e-9)
+
+
+def test_s22_max_in_band_ignores_a_worse_point_outside(tmp_path, s2p_file):
+    s22 = np.full(len(COARSE), -20.0)
+    s22[nearest(COARSE, 1.0e9)] = -4.0
+    s22[nearest(COARSE, 2.6e9)] = -1.0
+    s11 = np.full(len(COARSE), -15.0)
+    path = write_gain_profile(s2p_file, tmp_path / "s22.s2p", COARSE, 10.0, s11, s22_db=s22)
+
+    figures = sparams.band_figures(common.read_touchstone(path))
+    assert figures["s22_max_db"] == pytest.approx(-4.0, abs=1e-6)
+    assert figures["s22_max_ghz"] == pytest.approx(1.0, abs=1e-9)
+    assert figures["s11_max_db"] == pytest.approx(-15.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("edge, written", [(0.8e9, 7.99999999e8), (2.5e9, 2.499999999e9),
