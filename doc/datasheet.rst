@@ -225,7 +225,9 @@ Performance
 
 Every figure in the tables and plots below was made by one of these runs. Runs A, B and E were
 made on commit 9dbd23c. Run C and the model records were made on the same circuit, with only
-documents and one cell comment changed since.
+documents and one cell comment changed since. Runs A and E were repeated on commit f29b8d3, once
+the measurement package printed S22; every row gave the same figure, and the S22 table comes from
+that repeat.
 
 .. list-table::
    :header-rows: 1
