@@ -240,32 +240,23 @@ def test_oob_excess_picks_the_highest_side(tmp_path, s2p_file, below, above, exc
     assert figures["oob_peak_ghz"] == pytest.approx(peak_ghz, abs=1e-9)
 
 
-def test_oob_excess_is_taken_against_the_band_peak(tmp_path, s2p_file):
-    # 10.5 dB at 3 GHz lies above the band's 9 dB dip and below its 11 dB peak, so no gain
-    # peaks out of band.
+# 10.5 dB at 3 GHz lies above the band's 9 dB dip and below its 11 dB peak, so no gain peaks
+# out of band; 5 dB at 4 GHz lies below the whole band.
+@pytest.mark.parametrize("ghz, outside, excess", [(3.0, 10.5, -0.5), (4.0, 5.0, -6.0)])
+def test_oob_excess_is_taken_against_the_band_peak(tmp_path, s2p_file, ghz, outside, excess):
     gain = band_and_outside(COARSE)
-    gain[nearest(COARSE, 3.0e9)] = 10.5
-    path = write_gain_profile(s2p_file, tmp_path / "between.s2p", COARSE, gain)
+    gain[nearest(COARSE, ghz * 1e9)] = outside
+    path = write_gain_profile(s2p_file, tmp_path / "under.s2p", COARSE, gain)
 
     figures = sparams.oob_excess(common.read_touchstone(path))
-    assert figures["oob_excess_db"] == pytest.approx(-0.5, abs=1e-6)
-    assert figures["oob_peak_ghz"] == pytest.approx(3.0, abs=1e-9)
+    assert figures["oob_excess_db"] == pytest.approx(excess, abs=1e-6)
+    assert figures["oob_peak_ghz"] == pytest.approx(ghz, abs=1e-9)
 
 
 def test_oob_excess_of_a_flat_response_is_zero(tmp_path, s2p_file):
     path = write_gain_profile(s2p_file, tmp_path / "flat.s2p", COARSE, 10.0)
     figures = sparams.oob_excess(common.read_touchstone(path))
     assert figures["oob_excess_db"] == pytest.approx(0.0, abs=1e-9)
-
-
-def test_oob_excess_below_the_band_is_negative(tmp_path, s2p_file):
-    gain = band_and_outside(COARSE)
-    gain[nearest(COARSE, 4.0e9)] = 5.0
-    path = write_gain_profile(s2p_file, tmp_path / "low.s2p", COARSE, gain)
-
-    figures = sparams.oob_excess(common.read_touchstone(path))
-    assert figures["oob_excess_db"] == pytest.approx(-6.0, abs=1e-6)
-    assert figures["oob_peak_ghz"] == pytest.approx(4.0, abs=1e-9)
 
 
 def test_oob_excess_edges(tmp_path, s2p_file):
