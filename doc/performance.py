@@ -1,7 +1,7 @@
 """Write the datasheet's generated tables from the sign-off runs.
 
-doc/performance.rst, the table of rows, reads the values that `signoff run` leaves in
-build/signoff/<config>/spec/values.csv for signoff/lna.toml (run A), signoff/lna_bias.toml (run B)
+doc/performance.rst, the table of rows, reads the values and verdicts that `signoff run` leaves in
+build/signoff/<config>/spec/values.csv and report.json for signoff/lna.toml (run A), signoff/lna_bias.toml (run B)
 and signoff/lna_core.toml (run E), the limits of each configuration and signoff/pending. A row
 missing from its run fails the script.
 
@@ -18,6 +18,7 @@ S-parameter benches and of run E's nominal package.
 """
 
 import csv
+import json
 import re
 import math
 import sys
@@ -179,12 +180,21 @@ def worst(spec, points):
     return max(points, key=lambda p: p[1])
 
 
-def met(spec, value):
-    lo, hi = spec.get("min"), spec.get("max")
-    return (lo is None or value >= lo) and (hi is None or value <= hi)
+def load_verdicts(path):
+    """Each row's verdict as signoff wrote it in report.json: pass, fail, met or missed."""
+    spec = json.loads(path.read_text())["checks"]["spec"]
+    verdicts = {item["name"]: item["status"] for item in spec["items"]}
+    for note in spec.get("notes", []):
+        found = re.match(r"stretch row (\S+), (met|missed):", note)
+        if found:
+            verdicts[found.group(1)] = found.group(2)
+    return verdicts
 
 
-def row_cells(name, spec, points, view, run, pending):
+STATUS = {"pass": "met", "met": "met", "missed": "missed"}
+
+
+def row_cells(name, spec, points, verdict, view, run, pending):
     unit = spec.get("unit", "")
     where_value = worst(spec, points)
     typical = [p for p in points if p[0].split()[0] == TYPICAL]
@@ -194,13 +204,12 @@ def row_cells(name, spec, points, view, run, pending):
         low = min(points, key=lambda p: p[1])
         if low is not where_value:
             worst_text += f", lowest {quantity(low[1], unit)} ({place(low[0])})"
-    ok = all(met(spec, v) for _, v in points)
-    if spec.get("stretch"):
-        status = "met" if ok else "missed"
-    elif name in pending:
-        status = "open"
+    if verdict in STATUS:
+        status = STATUS[verdict]
+    elif verdict == "fail":
+        status = "open" if name in pending else "failed"
     else:
-        status = "met" if ok else "failed"
+        sys.exit(f"row {name}: signoff gave no verdict that this script knows ({verdict})")
     return [f"{name}, {LABELS[name]}", limit_text(spec), typ, worst_text, view, run, status]
 
 
@@ -333,13 +342,14 @@ def main():
     for run, (config, view) in RUNS.items():
         rows = load_config(Path(f"signoff/{config}.toml"))
         values = load_values(build / config / "spec" / "values.csv")
-        tables[run] = (rows, values, view)
+        verdicts = load_verdicts(build / config / "report.json")
+        tables[run] = (rows, values, verdicts, view)
 
     def cells(run, name):
-        rows, values, view = tables[run]
+        rows, values, verdicts, view = tables[run]
         if name not in values:
             sys.exit(f"row {name} has no values in run {run}")
-        return row_cells(name, rows[name][0], values[name], view, run, pending)
+        return row_cells(name, rows[name][0], values[name], verdicts.get(name), view, run, pending)
 
     a_rows = tables["A"][0]
     locked = [n for n, (s, lk) in a_rows.items() if lk and not s.get("stretch")]
