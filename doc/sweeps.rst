@@ -78,8 +78,8 @@ band, NF and S11 the highest. The start-up gain is from ``startup``, the settled
 
 .. include:: crossings.rst
 
-Every row of the LNA is met at every crossing. Two rows of the bias bank's own bench are missed,
-and both stand in ``signoff/pending``:
+In that run signoff met every row of the LNA at every crossing. Two rows of the bias bank's own
+bench are missed, and both stand in ``signoff/pending``:
 
 * ``bank_headroom``: the i1 legs keep 42 to 46 mV of source-drain voltage at fs_0v9_0c, ss_0v9_0c
   and ss_0v9_0c_lowrc, under their 56 mV saturation voltage, so M1 runs below its design current
