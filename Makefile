@@ -11,8 +11,8 @@ PACKAGE_BENCHES := sp_pkg sp_reg noise_pkg noise_reg
 RESULTS := $(addprefix lna:,$(BENCHES)) $(addprefix lna_core:,$(PACKAGE_BENCHES)) lna_bias:bias_ratio
 CONFIGS := signoff/lna.toml signoff/lna_core.toml signoff/lna_bias.toml
 
-.PHONY: all venv tables gmid-plots layout extracted results pytest signoff test mismatch vpw-sweep crossings \
-	datasheet-plots datasheet-table model-records clean
+.PHONY: all venv tables gmid-plots layout extracted results pytest signoff test mismatch vpw-sweep fbb-sweep \
+	crossings datasheet-plots datasheet-table model-records clean
 
 all: results
 
@@ -84,6 +84,18 @@ mismatch: extracted
 
 vpw-sweep: extracted
 	signoff sim signoff/lna.toml vpw_sweep --corner ff_1v1_70c
+
+# The band's lowest S21 in both modes against the supply at ss, with the wells biased and at 0 V,
+# and the lowest supply meeting both gain limits (doc/fbb_sweep.rst, doc/lna_fbb_sweep.png).
+# Each --at vdd replaces the corner's 0.9 V. FBB_RUNS="/tmp/..." keeps the runs out of build/.
+FBB_CORNERS := ss_0v9_0c,ss_0v9_70c
+FBB_SUPPLIES := 0.70,0.725,0.75,0.775,0.80,0.825,0.85,0.875,0.90
+FBB_RUNS := build/signoff/fbb_sweep
+
+fbb-sweep: extracted
+	signoff sim $(SIGNOFF_FLAGS) signoff/lna.toml fbb_sweep --corner $(FBB_CORNERS) --at vdd=$(FBB_SUPPLIES) \
+	  --at wells=1,0 --out $(FBB_RUNS)
+	$(PYTHON) doc/fbb_table.py $(FBB_RUNS) doc --corners $(FBB_CORNERS) --supplies $(FBB_SUPPLIES)
 
 # The crossings are kept out of test because they are run once by hand before the corners close.
 # SIGNOFF_FLAGS="-j 3" holds the run to three simulations at a time on a shared machine.

@@ -7,7 +7,7 @@
 * supply ramp and mode
 vdd vdd 0 pwl(0 0 100n {vdd})
 vmode mode 0 pwl(0 0 100n {vdd} 2u {vdd} 2.002u 0)
-iref vdd ibias 20u
+iref vdd ibias {iref}
 
 xbank ibias mode i1 i2 i3 i_bb vdd 0 bias_bank
 
@@ -16,6 +16,7 @@ xbank ibias mode i1 i2 i3 i_bb vdd 0 bias_bank
 .include cells/cg_stage.spice
 .include cells/cs_stage2.spice
 .include cells/cs_stage3.spice
+.param iref=20u
 vwell well 0 0.25
 vsense1 i1 replica1 0
 vsense2 i2 replica2 0

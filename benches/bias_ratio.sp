@@ -2,10 +2,11 @@ bias_ratio: each RF device's current against N times its replica's, both modes, 
 .include cells/ind_q10.spice
 .include cells/lna_core.spice
 .include cells/lna.spice
+.param iref=20u
 
 * supply, reference, mode
 vdd vdd 0 {vdd}
-iref vdd ibias 20u
+iref vdd ibias {iref}
 vmode mode 0 {vdd}
 vbody vpw pw 0
 

@@ -2,10 +2,11 @@ gain_1g6: S21 at 1.6 GHz, high-gain mode
 .include cells/ind_q10.spice
 .include cells/lna_core.spice
 .include cells/lna.spice
+.param iref=20u
 
 * supply, reference, mode
 vdd vdd 0 {vdd}
-iref vdd ibias 20u
+iref vdd ibias {iref}
 vmode mode 0 {vdd}
 vbody vpw pw 0
 

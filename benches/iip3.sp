@@ -2,10 +2,11 @@ iip3: two tones at 1.59 and 1.61 GHz, high-gain mode, two input levels
 .include cells/ind_q10.spice
 .include cells/lna_core.spice
 .include cells/lna.spice
+.param iref=20u
 
 * supply, reference, mode
 vdd vdd 0 {vdd}
-iref vdd ibias 20u
+iref vdd ibias {iref}
 vmode mode 0 {vdd}
 vbody vpw pw 0
 

@@ -7,10 +7,11 @@ kick: a 1 mA, 100 ps current kick into rfin of the packaged LNA, high-gain mode
 * package, at the lowest K of the package range (ss_0v9_0c, 1 nH grounds, 2 nH supply)
 .param lvdd=2n lgnd=1n
 .param lvssin={lgnd} lvss2={lgnd} lvss={lgnd}
+.param iref=20u
 
 * supply, reference, mode
 vdd vdd 0 {vdd}
-iref vdd ibias 20u
+iref vdd ibias {iref}
 vmode mode 0 {vdd}
 vbody vpw pw 0
 

@@ -8,10 +8,11 @@ noise_reg: noise figure in the package against a 50 ohm source at 290 K, supply 
 * every ground pad on lgnd unless its own bond is set
 .param lgnd=0.5n
 .param lvssin={lgnd} lvss2={lgnd} lvss={lgnd}
+.param iref=20u
 
 * supply, reference, mode
 vdd vdd 0 {vdd}
-iref vdd ibias 20u
+iref vdd ibias {iref}
 vmode mode 0 {vdd}
 vbody vpw pw 0
 

@@ -2,10 +2,11 @@ power: supply power in both modes, reference current included
 .include cells/ind_q10.spice
 .include cells/lna_core.spice
 .include cells/lna.spice
+.param iref=20u
 
 * supply ramp, high gain until 1 us, then low power
 vdd vdd 0 pwl(0 0 50n {vdd})
-iref vdd ibias 20u
+iref vdd ibias {iref}
 vmode mode 0 pwl(0 0 50n {vdd} 1u {vdd} 1.01u 0)
 vbody vpw pw 0
 

@@ -8,10 +8,11 @@ sp_pkg: S-parameters and stability in the package, supply on a bond wire
 * every ground pad on lgnd unless its own bond is set
 .param lvdd=1n lgnd=0.5n high_gain=1
 .param lvssin={lgnd} lvss2={lgnd} lvss={lgnd}
+.param iref=20u
 
 * supply, reference, mode
 vdd vdd 0 {vdd}
-iref vdd ibias 20u
+iref vdd ibias {iref}
 vmode mode 0 {high_gain*vdd}
 vbody vpw pw 0
 

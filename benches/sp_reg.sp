@@ -8,10 +8,11 @@ sp_reg: S-parameters and stability in the package, supply from the on-chip regul
 * every ground pad on lgnd unless its own bond is set
 .param lgnd=0.5n high_gain=1
 .param lvssin={lgnd} lvss2={lgnd} lvss={lgnd}
+.param iref=20u
 
 * supply, reference, mode
 vdd vdd 0 {vdd}
-iref vdd ibias 20u
+iref vdd ibias {iref}
 vmode mode 0 {high_gain*vdd}
 vbody vpw pw 0
 

@@ -2,10 +2,11 @@ startup: power-up in high gain, a small 1.6 GHz tone, then the mode pin falls
 .include cells/ind_q10.spice
 .include cells/lna_core.spice
 .include cells/lna.spice
+.param iref=20u
 
 * supply ramp; mode follows the supply, then falls at 1.2 us
 vdd vdd 0 pwl(0 0 100n {vdd})
-iref vdd ibias 20u
+iref vdd ibias {iref}
 vmode mode 0 pwl(0 0 100n {vdd} 1.2u {vdd} 1.21u 0)
 vbody vpw pw 0
 

@@ -2,13 +2,14 @@ startup_mode_rc: slow mode edges through 10 kohm after power-up, settled bias ag
 .include cells/ind_q10.spice
 .include cells/lna_core.spice
 .include cells/lna.spice
+.param iref=20u
 
 * An op takes the dc values but a transient starts from each pwl at 0, so the tone runs below
 * hold the pwl sources at their final levels.
 
 * supply ramp; the mode source's levels and edges are set for each mode below
 vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
-iref vdd ibias 20u
+iref vdd ibias {iref}
 vmode_source mode_source 0 dc 0 pwl(0 0 1 0)
 rmode mode_source mode 10k
 vbody vpw pw 0

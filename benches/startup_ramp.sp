@@ -2,13 +2,14 @@ startup_ramp: 10 us supply ramp in each mode, settled bias against the operating
 .include cells/ind_q10.spice
 .include cells/lna_core.spice
 .include cells/lna.spice
+.param iref=20u
 
 * An op takes the dc values but a transient starts from each pwl at 0, so the tone runs below
 * hold the pwl sources at their final levels.
 
 * 10 us supply ramp; mode follows the supply in high gain and stays at 0 in low power
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-iref vdd ibias 20u
+iref vdd ibias {iref}
 emode mode 0 vdd 0 1
 vbody vpw pw 0
 

@@ -2,10 +2,11 @@ vpw_sweep: body junction current against a forced p-well bias, generator disconn
 .include cells/ind_q10.spice
 .include cells/lna_core.spice
 .include cells/lna.spice
+.param iref=20u
 
 * supply, reference, high gain
 vdd vdd 0 {vdd}
-iref vdd ibias 20u
+iref vdd ibias {iref}
 vmode mode 0 {vdd}
 
 * the wells are forced; vpw is left to the generator and measured apart

@@ -5,10 +5,11 @@
 * The cascodes' gates sit at vdd, so the RF device and its replica below their cascodes both see
 * vdd - VGS(cascode) and the mirror ratio follows the supply. The cascodes are low-threshold
 * devices to leave the bottom devices 0.15 V or more at ss_0v9_70c.
-* M2 40 x 5 um at 1.65 mA (high gain) and 0.8 mA (low power) at tt
+* M2 40 x 5 um at 1.65 mA (high gain) and 0.75 mA (low power) at tt
 xm1 x g vss well sky130_fd_pr__nfet_01v8 L=0.18 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 xm1c d vc x well sky130_fd_pr__nfet_01v8_lvt L=0.15 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 * replica pair, 1/20
+* The bottom device's 2 um2 give the bias ratio a sigma of about 5 %, too wide for 10 % in 40 samples.
 xmr xr ib vss well sky130_fd_pr__nfet_01v8 L=0.18 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xmrc ib vc xr well sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 

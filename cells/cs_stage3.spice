@@ -5,10 +5,11 @@
 * The cascodes' gates sit at vdd, so the RF device and its replica below their cascodes both see
 * vdd - VGS(cascode) and the mirror ratio follows the supply. The cascodes are low-threshold
 * devices to leave the bottom devices 0.15 V or more at ss_0v9_70c.
-* M3 40 x 6 um at 3.5 mA (high gain) and 1.4 mA (low power) at tt, for linearity into 50 ohm
+* M3 40 x 6 um at 2.55 mA (high gain) and 1.3 mA (low power) at tt
 xm1 x g vss well sky130_fd_pr__nfet_01v8 L=0.18 W=240 nf=40 ad=34.8 as=36.54 pd=251.6 ps=264.2
 xm1c d vc x well sky130_fd_pr__nfet_01v8_lvt L=0.15 W=240 nf=40 ad=34.8 as=36.54 pd=251.6 ps=264.2
 * replica pair, 1/20
+* The bottom device's 2 um2 give the bias ratio a sigma of about 5 %, too wide for 10 % in 40 samples.
 xmr xr ib vss well sky130_fd_pr__nfet_01v8 L=0.18 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xmrc ib vc xr well sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 

@@ -80,6 +80,8 @@ xrf1 vdd vd1 vss sky130_fd_pr__res_high_po w=20 l=0.55
 xcf1 vd1 vss2 sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73
 xrf2 vdd vd2 vss sky130_fd_pr__res_high_po w=20 l=0.55
 xcf2 vd2 vss2 sky130_fd_pr__cap_mim_m3_1 w=74.16 l=74.16
-xrf3 vdd vd3 vss sky130_fd_pr__res_high_po w=20 l=4.85
+* M3's filter resistor is half the first one's, because its drop is taken from the cascode's
+* VDS. At 98 ohm the cascode sat 32 mV above VDSAT at ss_0v9_70c.
+xrf3 vdd vd3 vss sky130_fd_pr__res_high_po w=20 l=2.4
 xcf3 vd3 vss sky130_fd_pr__cap_mim_m3_1 w=72.46 l=72.46
 .ends lna_core
