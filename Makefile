@@ -62,7 +62,7 @@ results: tables extracted
 	@rm -rf build/results && mkdir -p build/results
 	@for entry in $(RESULTS); do \
 	  config=$${entry%%:*}; bench=$${entry#*:}; \
-	  signoff sim signoff/$$config.toml $$bench --corner tt_1v0_27c > build/results/$$bench.txt 2>&1 \
+	  signoff sim signoff/$$config.toml $$bench --corner tt_1v0_27c --samples 0 > build/results/$$bench.txt 2>&1 \
 	    || { cat build/results/$$bench.txt; exit 1; }; \
 	done
 	@$(PYTHON) benches/results.py build/results $(RESULTS)

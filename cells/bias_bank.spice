@@ -2,8 +2,8 @@
 .subckt bias_bank ibias mode i1 i2 i3 i_bb vdd vss
 
 * The gate line pgate is set by a loop rather than by a pfet diode. At L = 0.18 um the pfet loses
-* about 30% of its current from 0.5 V down to 0.1 V of VSD, and the legs see 0.07 V (ss_0v9_0c) to
-* 0.43 V (ff_1v1_70c). xmref therefore drives an nfet diode (xmsense) that sits near the replicas'
+* about 30% of its current from 0.5 V down to 0.1 V of VSD, and the legs see 0.05 V (the i1 legs at
+* ss_0v9_0c) to 0.43 V (ff_1v1_70c). xmref therefore drives an nfet diode (xmsense) that sits near the replicas'
 * voltage, so every leg sees about the VSD of xmref. The loop makes xmcompare, a copy of xmsense,
 * sink exactly the current driven into ibias. All pfet legs run at 0.1 uA/um, gm/ID 15.5
 * (tt) to 17 (ss_0v9_0c), VDSsat 0.056 V, VSG 0.71 V (tt) and 0.83 V (ss_0v9_0c).
@@ -26,10 +26,11 @@ xmgain pgate ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=150 nf=15 ad=23.2 as=
 * gate line load, 0.16 uA/um; its gm sets the pgate pole above the loop's 25 to 40 MHz crossover
 xmload pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=240 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5
 
-* loop compensation, 2 pF with a 3k zero
+* loop compensation, 2 pF with a 2.5k zero
 * The zero resistor sets the loop gain above the crossover, and so the gain margin. bias_loop
-* gives 51 degrees and 11.2 dB or more in both modes at every corner from 19 to 21 uA.
-xrzero ibias comp vss sky130_fd_pr__res_high_po w=0.35 l=2.4
+* gives 49 degrees and 12 dB or more in both modes at the sign-off corners from 19 to 21 uA, and
+* 10.5 dB at ss with 1.1 V, 0 C and 22 uA, where high-resistance poly costs the most.
+xrzero ibias comp vss sky130_fd_pr__res_high_po w=0.35 l=2
 xccomp comp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * An ideal reference source still drives 20 uA while vdd is at 0 and would charge ibias far up.
@@ -43,9 +44,11 @@ xmclamp ibias vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58
 * For an odd nf, ad = as = 0.725 (nf + 1) and pd = ps = 5.29 (nf + 1).
 * i1 105 uA base
 * Hazard: M1's gate sits at V(s1) plus M1's VGS, 0.85 V at ss_0v9_0c, so at 0.9 V these legs run 2
-* to 8 mV below their VDSAT and deliver a few percent less than their share.
-* M1 drops to 0.75 of its high-gain current in low power, which saves 0.25 mW and keeps S11. Below
-* 100 uA M1's drain rises far enough that its DIBL takes the bias ratio past 10 % at ff, 1.1 V.
+* to 8 mV below their VDSAT. There they deliver 13 % less than at tt, and their current moves
+* about 0.3 % for each mV of supply.
+* M1 drops to 0.75 of its high-gain current in low power at tt, which saves 0.25 mW and keeps S11
+* (0.84 at ss_0v9_0c, where the high-gain legs are starved). Below 100 uA M1's drain rises far
+* enough that its DIBL takes the bias ratio past 10 % at ff, 1.1 V.
 xmi1 i1 pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=1030 nf=206 ad=149.35 as=150.8 pd=1089.74 ps=1100.32
 * i1 +35 uA in high gain
 xmi1_mode i1 pgate_mode vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=375 nf=75 ad=55.1 as=55.1 pd=402.04 ps=402.04

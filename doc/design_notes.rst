@@ -599,6 +599,85 @@ The legs' start-up error 0.3 us after the supply ramp (1 % wanted) is 2.0 % at s
 #. Compensation cap at 2 pF: 0.57 % at ss_0v9_0c, but still 1.13 and 1.19 % at ff_1v1_0c_highrc
    and ss_1v1_0c, so the row would stay missed, and it was not kept.
 
+Bias over the reference range
+-----------------------------
+
+The SoC's bias block gives 20 uA with a tolerance, so every bench takes the reference as the deck
+parameter ``iref``, and the binding rows hold at 19 and 21 uA as well. Every stage current scales
+with it. Low-power supply power at 21 uA, and low-power gain and NF at 19 uA, set the budget.
+Before this round the circuit drew 5.03 mW in low power at 21 uA, its M3 sat 9 mV above VDSAT at
+ss_0v9_70c, its cascode 32 mV, and the i1 legs 7 to 8 mV under theirs. The figures below are from
+``signoff sim`` runs of the schematic (``benches/crossings.toml`` and ``signoff/lna_bias.toml``)
+unless they say otherwise.
+
+We changed these:
+
+* M3's high-gain leg from 113 to 62 uA. M3's VDS is vdd less its cascode's VGS, since the
+  cascode's gate sits at vdd, so only less current (a lower VGS and VDSAT) gives it room. M3 now
+  has 63 mV at ss_0v9_70c with 21 uA. High gain lost about 1 dB and IIP3 moved from -21.8 to
+  -21.0 dBm, because the output switch now sets it.
+* M3's supply filter resistor from 98 to 48 ohm, which gives its cascode 275 mV. The package rows
+  of ``signoff/lna_core.toml`` still pass with it.
+* Low-power currents, for 40 mismatch samples under 5 mW at 21 uA. M1 takes 0.75 of its
+  high-gain current (i1 105 + 35 uA instead of 120 + 20), M2's base leg drops from 40 to 36 uA,
+  and the reference loop's xmref and xmsense from 60 to 20 uA. M1's replica drain resistor is
+  halved to hold the bias ratio with M1's lower current.
+* xmgain from 60 to 150 um, so that it pulls the gate line down from saturation at ss_0v9_0c.
+* The loop's compensation, from 1.25 pF with 4.9 kohm to 2 pF with 3 kohm, after ``bias_loop``
+  measured the loop. The cell's old comment claimed 49 degrees and 10.6 dB, but the first circuit
+  read 9.9 dB of gain margin in low power at tt and 45.0 degrees at ff_1v1_70c. With the resized
+  legs the gain margin fell to 8.6 dB, and the 2 pF cap alone left it at 8.3 dB, because the
+  zero resistor sets the loop gain above the crossover. With 3 kohm every corner gives 51 degrees
+  and 11.2 dB or more.
+
+Low-power power took four tries, each kept only if the bias ratio held:
+
+#. i1 at 90 + 50 uA: 4.52 mW at 21 uA, but the bias ratio rose to 13.7 % at ff, 1.1 V, 70 C
+   (M1 in low power, 1.137). With less current M1's drain rises, and its DIBL grows.
+#. M3's low-power leg from 62 to 50 uA instead: 4.78 mW, and low-power gain at ff_1v1_70c with
+   19 uA fell to 7.05 dB.
+#. i1 at 105 + 35 uA: 4.77 mW nominal, but 5.065 mW in the worst of 40 samples.
+#. The same with M2's base leg at 36 uA and the loop's 60 uA legs at 20 uA: 4.65 mW, 4.98 mW in
+   the worst of 40 samples. This one is kept, and the extracted core reads 4.95 mW.
+
+The i1 legs still sit under their VDSAT at ss, 0.9 V. Review case E3 put xrd's drop in their
+path, but the leg feeds the replica's gate, which sits at V(s1) plus M1's VGS (0.85 V at
+ss_0v9_0c). xrd only takes the replica's drain below that. Halving it did not move the legs.
+Three attempts:
+
+#. xrd halved, xmgain widened and M1's low-power current cut: -8.2 mV at ss_0v9_0c with 21 uA.
+#. M1 and its replica as nfet_01v8_lvt: the bias devices had 15 mV or more, but S11 in high gain
+   at ff_1v1_0c rose to -6.10 dB, because the low-threshold device's gm and gmb at the same
+   current shift the match.
+#. M1 and its replica at L = 0.15 um: -2.5 mV, and S11 -6.54 dB at ff_1v1_0c.
+
+The first is kept, and ``headroom_bias_high`` stands in ``signoff/pending`` with -7.8 mV.
+
+The bias ratio under mismatch is out of reach. At 1/20 the replicas are 1.8 to 2.2 um2, and 40
+samples give a sigma of 3.6 to 5.5 % per stage and mode at ff_1v1_0c and at ss with 1.1 V and
+0 C. Leg mismatch does not enter, since the replica takes whatever its leg gives. Three sizes:
+
+#. Replicas at 1/20, as built: worst 16.2 %, 28 of 80 samples over 10 %.
+#. Replicas at 1/10, legs doubled (a scratch copy): worst 13.3 %, and 4.85 mW of low-power power
+   at 21 uA before mismatch.
+#. Replicas at 1/5, legs four times as wide: worst 12.0 %, and 5.25 mW, over the limit.
+
+Meeting 10 % in every sample needs about five times the replica area, and the 5 mW low-power limit
+leaves no room for it. ``bias_ratio_mismatch`` stands in ``signoff/pending``.
+
+The generator's leg gives 40.4 to 42.1 uA against its 40 uA from tt to ss_0v9_0c
+(``bias_bank_dc``). Its load sits at 0.6 V, below xmsense's 0.8 V, so the leg sees more VSD than
+xmref and DIBL adds a few percent, which raises vpw by about 2 mV. We could not reproduce the
+1.16 to 1.23 of review case D8 with this bench, so it is explained here and not trimmed.
+
+The well bias's worth is in Recorded sweeps (section "Supply sweep with and without well bias").
+The lowest supply that meets both gain limits at ss is 0.825 V with the wells biased and 0.850 V
+with them at 0 V, at 0 and 70 C alike. The aim of 0.80 V, 50 mV below the wells at 0 V, is missed.
+The sweep of the first circuit gave 0.825 V (0 C) and 0.850 V (70 C) biased, so two circuits
+are on record and no change aimed at the lowest supply alone was tried. At 0.80 V and 0 C
+the bias legs starve and low power loses its gain first, so the bias bank, not the wells, still
+sets the lowest supply.
+
 The Verilog-A model
 -------------------
 

@@ -19,6 +19,12 @@ Once the gain plan that answers P1 and P2 stood on the schematic, one more revie
 given the specification, the changed plan and the design notes' section on the gain plan, and
 tried by reasoning to break it in the package, at the mode change and at start-up (H1 to H14). It
 ran no netlist of the LNA.
+The review of the drawn core also found the bias to be where the margins end (D5 to D9), and the
+plan's review of the reference range added E1 to E3. Once the bias for the reference range stood
+on the schematic, one more reviewer helper was given the specification, the changed plan, the
+cells and the diff of the change, and tried to break the bias in its own runs on a copy of the
+schematic, at the sixteen corners of the sign-off and crossing configurations (B1 to B10). Its
+runs are not kept in the project.
 
 The table keeps each fault, the fix, the test or run that covers it, and where it stands. Unless
 a row names another commit, statuses give the figures of ``signoff run`` of each configuration on
@@ -275,6 +281,155 @@ rest is the schematic.
      - fixed, per finger, with the figure of P3 and the output damper of the gain plan: the peak
        out of band stands 0.84 dB (high gain) and 0.58 dB (low power) under the band's peak at
        worst (ss_0v9_0c); IIP3 -21.81 dBm at tt, extracted (-20.48 dBm before the gain plan)
+   * - D5
+     - high
+     - With the reference at 16 uA, low-power gain at ss_0v9_70c was 5.44 dB and NF 5.80 dB, and
+       low-power gain moved -4.0 / +3.4 dB for -20 / +20 % of reference. At 24 uA M3 and its
+       cascode sat under VDSAT at ss_0v9_70c.
+     - The reference is a deck parameter of every bench, and the binding rows hold at 19 and
+       21 uA. M3's high-gain leg and supply filter were cut to give its stack room (design notes,
+       section "Bias over the reference range").
+     - ``*_reference`` rows in ``signoff/lna.toml``; ``headroom_rf_*`` in
+       ``signoff/lna_bias.toml``
+     - fixed for 19 to 21 uA, extracted: low-power gain 7.46 dB and NF 5.44 dB at worst at
+       19 uA, low-power power 4.65 mW at 21 uA; the 18 to 22 uA aim was not run
+   * - D6
+     - medium
+     - Mismatch moved rows held at nominal: 42 of 100 bias ratio samples over 10 % at ff_1v1_0c,
+       low-power power up to 4.99 mW and NF up to 5.47 dB in 40 samples.
+     - Low-power currents cut so that power holds in 40 samples at 21 uA. The replicas were tried
+       at 1/10 and 1/5, and the bias ratio needs about five times their area, which the low-power
+       limit does not allow.
+     - ``power_high_mismatch``, ``power_low_mismatch``, ``nf_high_mismatch`` in
+       ``signoff/lna.toml``; ``bias_ratio_mismatch`` in ``signoff/lna_bias.toml``
+     - power (4.95 mW at worst) and NF (5.48 dB at worst) met, extracted; bias ratio open, 16.2 %
+       in the worst of 40 samples (pending)
+   * - D7
+     - medium
+     - The headroom claim held for the RF stages only. The i1 legs sat under VDSAT at 0.9 V on slow
+       silicon, and both modes failed their gain at 0.80 V with or without the well bias.
+     - A ``headroom`` bench with rows. M3's stack now has room. The i1 legs feed M1's gate, which
+       sits at V(s1) plus M1's VGS, and three attempts did not lift them without losing S11. The
+       supply sweep is recorded.
+     - ``headroom_*`` in ``signoff/lna_bias.toml``; ``make fbb-sweep``
+     - RF devices 62.9 mV or more; bias devices met in low power, open in high gain (-7.8 mV at
+       ss_0v9_0c, 21 uA, pending); lowest supply 0.825 V with the wells biased and 0.850 V at 0 V,
+       so the 0.80 V aim is missed
+   * - D8
+     - low
+     - The generator's leg was read at 1.16 to 1.23 times its target at 0.9 V, and the kick
+       figures in the design notes were stale.
+     - ``bias_bank_dc`` reads the leg at 1.01 to 1.05 times its 40 uA, which DIBL at its larger
+       VSD explains (cell comment). The kick was run again.
+     - ``bias_bank_dc`` in ``make crossings``; ``kick``
+     - explained; the review's figure was not reproduced
+   * - D9
+     - medium
+     - The reference loop's stability rested on a cell comment, and its gain device worked from
+       triode at ss_0v9_0c.
+     - ``bias_loop`` breaks the loop at xmgain's gate by Tian's method and steps the reference.
+       It found the first circuit at 9.9 dB of gain margin (tt, low power) and 45.0 degrees
+       (ff_1v1_70c). Compensation now 2 pF with 3 kohm, xmgain 150 um wide.
+     - ``bias_loop_*`` in ``signoff/lna_bias.toml``
+     - fixed, schematic: 51.5 degrees and 11.2 dB or more in both modes at every corner, 19 and
+       21 uA
+   * - E1
+     - high
+     - A reference range of 18 to 22 uA breaks three binding rows (low-power power at 22 uA,
+       low-power gain and NF at 18 uA).
+     - Rows bind 19 to 21 uA, each budgeted at both ends before the circuit changed.
+     - ``*_reference`` rows in ``signoff/lna.toml``
+     - fixed for 19 to 21 uA; 18 to 22 uA not run
+   * - E2
+     - high
+     - M3's stack could not give each device 50 mV over VDSAT.
+     - M3's supply filter halved (cascode 275 mV), and M3's high-gain current cut, because its own
+       VDS is vdd less the cascode's VGS.
+     - ``headroom_rf_high``
+     - fixed: M3 62.9 mV at ss_0v9_70c, 21 uA, schematic
+   * - E3
+     - high
+     - The i1 legs sat in triode, with xrd's drop taken to be in their path, and xmgain pulled the
+       gate line to 0.07 V at ss_0v9_0c.
+     - xrd's drop is not in the leg's path, which ends at the replica's gate. xmgain widened to
+       150 um. Low-threshold pfets were not tried, because pfet_01v8_lvt starts at L = 0.35 um
+       and doubles the gate line's capacitance.
+     - ``headroom_bias_*``, ``bias_loop_*``
+     - xmgain fixed (15 mV at ss_0v9_0c); i1 legs open (pending)
+   * - B1
+     - high
+     - ``headroom_bias_high`` is missed at ss_0v9_0c and ss_0v9_70c even at 20 uA (-3.6 and
+       -1.6 mV), and at fs_0v9_0c (-7.2 mV) and ss_0v9_0c_lowrc (-4.4 mV) among the crossings.
+     - Three attempts recorded (E3, D7); the row stands in ``signoff/pending``.
+     - ``headroom_bias_high``
+     - open
+   * - B2
+     - high
+     - At ss_0v9_0c M1's high-gain legs give 117.6 uA against 135 uA at tt, follow vdd by about
+       0.3 % per mV, and rise 10.7 % for a 22 % rise of the reference. M1's low-power to
+       high-gain ratio moves from 0.77 to 0.84 there.
+     - The same cause as B1. The cell comment states it.
+     - ``headroom_bias_high`` (pending); no row judges the leg's current against its share
+     - open
+   * - B3
+     - medium
+     - xmgain leaves saturation at sf_0v9_0c in both modes (-4.1 to -18.2 mV from 19 to 22 uA,
+       the gate line at 44 mV), while the loop still regulates with 46.7 dB of DC loop gain.
+     - None yet. The headroom bench runs at the five sign-off corners only.
+     - none (the reviewer's runs)
+     - open
+   * - B4
+     - medium
+     - Low-power gain margin of the reference loop fell under 10 dB at crossings with
+       high-resistance poly at 1.1 V and 0 C (9.69 dB at ff_1v1_0c_highrc, 9.90 dB at ss_1v1_0c,
+       21 uA).
+     - The zero resistor cut from about 3 to 2.5 kohm: 10.5 dB at ss with 1.1 V, 0 C and 22 uA.
+     - ``bias_loop_*`` at the sign-off corners; ``signoff sim signoff/lna_bias.toml bias_loop
+       --corner ss_0v9_0c --at vdd=1.1`` for ss at 1.1 V
+     - fixed at ss, 1.1 V; ff_1v1_0c_highrc not run again, and the crossings have no loop row
+   * - B5
+     - medium
+     - No row judges settling. An ideal reference charges ibias a diode above vdd during the
+       ramp, so the legs start at two to four times their current, and ``startup_error_pct`` at
+       ss_0v9_0c is 0.38 % at 0.90 V but 38 % at 0.88 V. A reference arriving 1 us after the
+       supply settles to 1 % in 367 to 537 ns, and the bench's step figures reach 344 ns.
+     - None yet. The shutdown work brings a wake-up row.
+     - ``bank_startup`` at one instant; ``bias_loop`` prints step figures, judged by no row
+     - open
+   * - B6
+     - low
+     - Ramps of 100 us, a late reference, a reference drop-out, a 200 ns dip to 0.5 V and the
+       mode pin toggled through the ramp all return to the operating point, at all sixteen
+       corners. Without a reference the bank rests at zero current.
+     - None needed.
+     - the reviewer's runs
+     - checked once, not a row
+   * - B7
+     - low
+     - Up to 10 pF on the reference line raises the phase margin (61.5 to 75.3 degrees at tt).
+     - None needed.
+     - the reviewer's runs
+     - checked once, not a row
+   * - B8
+     - low
+     - Halving M3's supply filter resistor might cost package stability.
+     - None needed: the lowest K at ff_1v1_0c moved from 2.29 to 2.28 on the schematic, and the
+       package rows pass per finger.
+     - ``k_bond_*``, ``k_regulator_*`` in ``signoff/lna_core.toml``
+     - fixed (the rows pass)
+   * - B9
+     - low
+     - The reference pin's compliance is not stated: V(ibias) is 0.52 to 0.65 V at 22 uA, 0.643 V
+       at ss_0v9_0c, which leaves the SoC's source 0.26 V.
+     - The datasheet states it.
+     - the datasheet
+     - fixed in the text
+   * - B10
+     - low
+     - Cell comments and the pending list quoted figures of the earlier circuit.
+     - Corrected.
+     - reading
+     - fixed
    * - E5
      - medium
      - A pad-by-pad package grid is 3,240 runs, a lossless RF bond leaves K unchanged, and vdd held

@@ -1,10 +1,10 @@
 Recorded sweeps
 ===============
 
-Four runs are too long or too wide for the sign-off rows and are kept as make targets. Their last
+Five runs are too long or too wide for the sign-off rows and are kept as make targets. Their last
 results are recorded here, except the model's, which ``make model-records`` writes to
-Model records (``doc/model_records.rst``). The mismatch and well-bias runs simulate the drawn core, extracted with
-capacitance and its fingers merged, as ``signoff/lna.toml`` does; the crossings are schematic.
+Model records (``doc/model_records.rst``). The mismatch, well-bias and supply runs simulate the drawn core, extracted
+with capacitance and its fingers merged, as ``signoff/lna.toml`` does; the crossings are schematic.
 
 Gain spread under mismatch
 --------------------------
@@ -69,9 +69,8 @@ transient at a 5 or 10 ns step, compare the supply current, vpw and the replica 
 with the operating point, and then run the 1.6 GHz tone for 200 ns from the operating point.
 
 ``make crossings`` runs ``signoff run benches/crossings.toml``. The figures below are from the
-schematic, from one run of ``make crossings SIGNOFF_FLAGS="-j 4"`` on the circuit of the gain plan
-(commit 9dbd23c, with only documents and one cell comment changed), which took 2 min 14 s while
-``make model-records`` shared the machine. The table is generated from that run by
+schematic, from one run of ``make crossings SIGNOFF_FLAGS="-j 4"`` on the circuit of the bias
+work (commit 49269d6), which took 2 min 4 s. The table is generated from that run by
 ``doc/crossings_table.py``. Pairs are high gain / low power. S21 and K are the lowest over their
 band, NF and S11 the highest. The start-up gain is from ``startup``, the settled gain from
 ``startup_ramp``, and vpw is the higher of the two modes in ``startup``.
@@ -81,15 +80,33 @@ band, NF and S11 the highest. The start-up gain is from ``startup``, the settled
 In that run signoff met every row of the LNA at every crossing. Two rows of the bias bank's own
 bench are missed, and both stand in ``signoff/pending``:
 
-* ``bank_headroom``: the i1 legs keep 42 to 46 mV of source-drain voltage at fs_0v9_0c, ss_0v9_0c
+* ``bank_headroom``: the i1 legs keep 43 to 46 mV of source-drain voltage at fs_0v9_0c, ss_0v9_0c
   and ss_0v9_0c_lowrc, under their 56 mV saturation voltage, so M1 runs below its design current
   there. M1's replica node sits at M1's VGS plus the drop across Ls's series resistance (about
   90 mV). A wider M1 (20 x 12 um instead of 20 x 9 um) took the headroom at fs_0v9_0c from 35 to
   42 mV and did not close it.
-* ``bank_startup``: 0.3 us after the supply ramp the legs are 1.2 to 2.0 % from their final current
-  at ss_0v9_0c, ss_0v9_70c, ss_1v1_0c and ff_1v1_0c_highrc, against 1 %. The start-up gain rows,
-  read after settling, are met.
+* ``bank_startup``: 0.3 us after the supply ramp the legs are 1.06 % (ff_1v1_0c_highrc) and
+  1.11 % (ss_1v1_0c) from their final current, against 1 %. The loop's 2 pF compensation of the
+  bias work brought the other corners under 1 % (2.0 % at ss_0v9_0c before). The start-up gain
+  rows, read after settling, are met.
 
 Earlier runs on the first circuit missed the bias ratio at every 1.1 V crossing (up to 13.7 %); the
 cascoded gain stages closed it, and the ``bias_ratio`` row of ``signoff/lna_bias.toml`` now holds
 both supplies and both temperatures at each process corner in CI.
+
+Supply sweep with and without well bias
+---------------------------------------
+
+``make fbb-sweep`` runs ``benches/fbb_sweep.sp`` at ss process, 0 and 70 C, with vdd from 0.70 to
+0.90 V in 25 mV steps, once with the p-wells fed from the generator and once with them held at
+0 V (``wells`` = 1 or 0). The bench takes the band's lowest S21 in both modes from an ``.ac`` run
+between 50 ohm ports. On the circuit of the bias work (commit 49269d6, extracted core, fingers
+merged) the 36 runs took 16 s. The table and ``doc/lna_fbb_sweep.png`` are generated from that run
+by ``doc/fbb_table.py``.
+
+.. include:: fbb_sweep.rst
+
+The well bias buys one 25 mV step of supply, at 0 and 70 C alike, and about 4 dB of high gain at
+0.85 V and 0 C. At 0.80 V the bias legs starve, and at 0 C low power loses its gain first. The
+aim of 0.80 V with the wells biased, 50 mV below the wells at 0 V, is missed (Design notes,
+section "Bias over the reference range").
