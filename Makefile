@@ -58,11 +58,13 @@ doc/lna_core_layout.png: build/gds/lna_core.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
 
 # every bench at typical on the drawn core, the table of results and the datasheet plots
+# bias_ratio runs without its mismatch samples, whose row is pending; the table takes the nominal row.
 results: tables extracted
 	@rm -rf build/results && mkdir -p build/results
 	@for entry in $(RESULTS); do \
-	  config=$${entry%%:*}; bench=$${entry#*:}; \
-	  signoff sim signoff/$$config.toml $$bench --corner tt_1v0_27c --samples 0 > build/results/$$bench.txt 2>&1 \
+	  config=$${entry%%:*}; bench=$${entry#*:}; flags=; \
+	  if [ $$bench = bias_ratio ]; then flags="--samples 0"; fi; \
+	  signoff sim signoff/$$config.toml $$bench --corner tt_1v0_27c $$flags > build/results/$$bench.txt 2>&1 \
 	    || { cat build/results/$$bench.txt; exit 1; }; \
 	done
 	@$(PYTHON) benches/results.py build/results $(RESULTS)

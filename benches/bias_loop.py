@@ -7,11 +7,14 @@ gate moved onto a net of its own and the probe between it and ibias.
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from rfmeas.batch import SPICEINIT, SpiceError, run_ngspice  # noqa: E402
 
 BANK = "bias_bank"
 COPY = "bias_bank_tian"
@@ -27,9 +30,6 @@ STEP_WINDOW = 2e-6
 SETTLE_BAND = 0.01              # settled within 1% of the step's final change
 DRIFT_LIMIT = 0.001             # the last fifth of the window may drift 0.1% of the change
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n"
-FAILURE = re.compile(r"error|fatal|abort|singular|converge|too small|iteration limit|"
-                     r"not found|cannot|can't|failed|nan\b", re.IGNORECASE)
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -230,22 +230,10 @@ def spiceinit():
 
 
 def run(folder, name, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / name).write_text(deck)
     try:
-        result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True,
-                                text=True, timeout=240)
-    except subprocess.TimeoutExpired as exc:
-        raise LoopError(f"ngspice timed out on {folder / name}") from exc
-    log = result.stdout + result.stderr
-    (folder / (name + ".log")).write_text(log)
-    if result.returncode != 0:
-        raise LoopError(f"ngspice exited with {result.returncode} on {folder / name}:\n"
-                        f"{log[-1500:]}")
-    bad = [line for line in log.splitlines() if FAILURE.search(line)]
-    if bad:
-        raise LoopError(f"ngspice reported a problem on {folder / name}:\n" + "\n".join(bad[:10]))
+        log = run_ngspice(folder, name, deck, spiceinit(), timeout=240)
+    except SpiceError as exc:
+        raise LoopError(str(exc)) from exc
     if re.search(r"transient op", log, re.IGNORECASE):
         raise LoopError(f"{folder / name}: the operating point converged only by ngspice's "
                         "transient fallback")

@@ -94,7 +94,7 @@ The package range over which the block is signed off is:
 The nominal application package has 0.5 nH on each ground pad and RF port, with the supply from the
 regulator or through 1 nH. Rollett K and abs(delta) are judged over the whole range, and the
 binding rows (S21 and S11 in both modes, NF) at the nominal package as well as between ideal ports.
-Over the whole range the lowest K is 1.47, near 3.0 GHz in high gain at ss_0v9_0c with 1 nH on
+Over the whole range the lowest K is 1.48, near 3.0 GHz in high gain at ss_0v9_0c with 1 nH on
 every ground pad and the supply on 2 nH (run E below), so the block is unconditionally stable at
 every point of the range. K is 1.2 or more at every point, the margin that the gain plan aimed at
 for bonds between the points, which were not run themselves. Unequal ground bonds
@@ -176,11 +176,18 @@ Operating conditions
    * - temperature
      - 0 to 70 C
    * - reference current into ibias
-     - 20 uA
+     - 20 uA nominal, 19 to 21 uA
    * - source and load
      - 50 ohm
    * - package
      - the range given above
+
+The reference comes from the SoC's bias block, sunk into ``ibias`` from vdd. Every binding row
+(S21 and S11 in both modes, NF at every corner, supply power at tt) holds with the reference at 19
+and 21 uA as well as at 20 uA, and supply power in both modes and NF at ss_0v9_70c hold in 40
+mismatch samples as well, power at 21 uA. The range of 18 to 22 uA was not run. The pin sits at
+0.52 to 0.65 V with 22 uA, 0.64 V at ss_0v9_0c, so the SoC's source has about 0.26 V at a 0.9 V
+supply (a reviewer's runs of the schematic, Design review, case B9).
 
 The package figures are those of the testbenches' package model (``benches/package.spice``),
 which the ``sp_pkg``, ``sp_reg``, ``noise_pkg`` and ``noise_reg`` rows simulate. Every row is
@@ -223,11 +230,10 @@ judged at the five corners below unless it names its own.
 Performance
 -----------
 
-Every figure in the tables and plots below was made by one of these runs. Runs A, B and E were
-made on commit 9dbd23c. Run C and the model records were made on the same circuit, with only
-documents and one cell comment changed since. Runs A and E were repeated on commit f29b8d3, once
-the measurement package printed S22; every row gave the same figure, and the S22 table comes from
-that repeat.
+Every figure in the tables and plots below was made by one of these runs. Runs A, B, C and E
+were made on the circuit of commit 611ee97. The model records were made on commit 49269d6, whose
+circuit differs only in the bias loop's zero resistor (3 instead of 2.5 kohm), which carries no RF
+signal.
 
 .. list-table::
    :header-rows: 1
@@ -268,21 +274,21 @@ the worst over 0.8 to 2.5 GHz, and stability figures the worst over 0.1 to 10 GH
 .. include:: performance.rst
 
 The bias ratio is judged on the schematic because the extraction holds capacitance only, so the
-operating point is the schematic's. At the tt process corner the ratio error stays between 4.4
-and 5.6 % over the four ends of the supply and temperature ranges (run B).
+operating point is the schematic's. At the tt process corner the ratio error stays between 5.3
+and 7.6 % over the four ends of the supply and temperature ranges (run B).
 
 S-parameters and noise
 ~~~~~~~~~~~~~~~~~~~~~~
 
-At tt_1v0_27c, high gain runs from 16.46 to 19.75 dB over the band and low power from 11.74 to
-14.59 dB, a drop of 4.80 dB at 1.6 GHz (run A, merged extraction). High gain spends the gain that
+At tt_1v0_27c, high gain runs from 14.93 to 18.32 dB over the band and low power from 10.85 to
+13.94 dB, a drop of 4.14 dB at 1.6 GHz (run A, merged extraction). High gain spends the gain that
 its noise figure does not need in the output switch, after the second stage (Design notes, section
 "Gain plan and unequal ground bonds"). Between ideal ports neither mode peaks out of band: the
-highest S21 outside 0.8 to 2.5 GHz stays 0.84 dB (high gain) and 0.58 dB (low power) under the
+highest S21 outside 0.8 to 2.5 GHz stays 0.55 dB (high gain) and 0.84 dB (low power) under the
 highest inside it, both at ss_0v9_0c (run E). In the package it does peak near 3 GHz: by up to
-1.74 dB in the nominal package (high gain, ss_0v9_0c, 1 nH supply) and by up to 4.59 dB with
-vssin's bond at 1 nH (high gain, ss_0v9_0c, regulator, run E). No row limits that figure (Design
-review, case P6); K stays 1.47 or more at those points.
+1.84 dB in the nominal package (high gain, ss_0v9_0c, 1 nH supply) and by up to 4.95 dB with
+vssin's and vss2's bonds at 1 nH (high gain, ss_0v9_0c, regulator, run E). No row limits that
+figure (Design review, case P6); K stays 1.48 or more at those points.
 
 .. figure:: lna_s21_corners.png
 
@@ -294,10 +300,11 @@ review, case P6); K stays 1.47 or more at those points.
    S11 in both modes at the five corners, extracted core (fingers merged), run A. The grey line is
    the -7 dB limit.
 
-The noise figure is worst at ss_0v9_70c, 5.33 dB at 2.16 GHz on the merged extraction (run A) and
-5.27 dB at 2.15 GHz per finger (run E), within 0.2 dB of its limit. At tt_1v0_27c it is highest at
-the low band edge, 4.41 dB at 0.8 GHz. In the nominal package NF is 5.24 dB at worst
-(ss_0v9_70c, 0.8 GHz, run E).
+The noise figure is worst at ss_0v9_70c, 5.37 dB at 2.16 GHz on the merged extraction (run A) and
+5.30 dB at 2.15 GHz per finger (run E), within 0.2 dB of its limit. With the reference at 19 uA it
+reads 5.44 dB there, and the worst of 40 mismatch samples 5.48 dB (run A). At tt_1v0_27c it is
+highest at the low band edge, 4.44 dB at 0.8 GHz. In the nominal package NF is 5.26 dB at worst
+(ss_0v9_70c, run E).
 
 S11 at the package pin, worst over the band and the five corners, against the bond wire on every
 ground pad and the supply's connection (run E, Magic's own extraction, RF ports on 0.5 nH). The
@@ -320,14 +327,14 @@ In high gain the switch sets the output match, and S22 is highest at the low end
 Stability
 ~~~~~~~~~
 
-Between ideal 50 ohm ports K stays above 700 (run E). In the nominal package with the supply on
-1 nH it falls to 2.49 near 3.0 GHz at ff_1v1_0c in high gain. Over the whole package range,
-unequal ground bonds included, it is 1.47 or more in high gain (ss_0v9_0c, 1 nH on every ground
-pad, supply on 2 nH, near 3.0 GHz), 2.24 or more behind the regulator and 1.75 or more in low
-power. A 1 mA kick of 100 ps into rfin at that lowest point dies away, from 110.8 mV pp at rfout
-in the 20 ns after the kick to 14.7 nV pp 150 ns later (``signoff sim signoff/lna.toml kick
---corner ss_0v9_0c`` on commit a2f2e25, whose circuit is that of run A, merged extraction).
-abs(delta) is 0.75 at most in every case. The plots draw the coarse 10 MHz grid of each run. The row figures also take in the
+Between ideal 50 ohm ports K stays above 1000 (run E). In the nominal package with the supply on
+1 nH it falls to 2.85 at 10 GHz at ss_0v9_70c in high gain. Over the whole package range, unequal
+ground bonds included, it is 1.48 or more in high gain (ss_0v9_0c, 1 nH on every ground pad,
+supply on 2 nH, near 3.0 GHz), 2.17 or more behind the regulator and 1.75 or more in low power. A
+1 mA kick of 100 ps into rfin at that lowest point dies away, from 107.8 mV pp at rfout in the
+20 ns after the kick to 6.3 nV pp 150 ns later (``signoff sim signoff/lna.toml kick --corner
+ss_0v9_0c`` on the circuit of commit 611ee97, merged extraction). abs(delta) is 0.74 at most in
+every case. The plots draw the coarse 10 MHz grid of each run. The row figures also take in the
 1 MHz sweep around the lowest K, so they can differ from the legends in the last digit.
 
 .. figure:: lna_rollett_k.png
@@ -345,14 +352,33 @@ Mismatch
 ~~~~~~~~
 
 Run C repeats the gain_mismatch row with 300 fixed-seed samples in place of 40. S21 at 1.6 GHz
-in high gain ranged from 16.44 to 17.62 dB, with a mean of 17.02 dB and a sigma of 0.22 dB,
+in high gain ranged from 15.73 to 17.53 dB, with a mean of 16.60 dB and a sigma of 0.29 dB,
 against the 8 dB limit of every sample. Its first 40 samples use the same seeds as the row in run
-A, and their lowest, 16.44 dB, is the row's figure there.
+A, and their lowest, 15.90 dB, is the row's figure there.
+
+In 40 samples at tt with the reference at 21 uA, supply power reaches 8.01 mW in high gain and
+4.95 mW in low power, and at ss_0v9_70c the noise figure reaches 5.48 dB (run A). In 40 samples
+of the schematic the bias ratio reaches 16.2 % at ss with 1.1 V and 0 C, over its 10 % (run B,
+pending).
 
 .. figure:: lna_mismatch.png
 
    S21 at 1.6 GHz, high gain, ss_0v9_0c, 300 mismatch samples, extracted core, run C. The red
    ticks mark the 40 samples of the gain_mismatch row in run A.
+
+Supply and well bias
+~~~~~~~~~~~~~~~~~~~~
+
+Below the specification's 0.9 V the well bias keeps the gain up for longer. At ss process both
+gain limits hold down to 0.825 V with the wells biased and down to 0.850 V with them at 0 V, at
+0 and 70 C (``make fbb-sweep``, extracted core, fingers merged, circuit of commit 611ee97). Below
+that the bias legs starve, and at 0 C low power loses its gain first. Recorded sweeps (section
+"Supply sweep with and without well bias") has the table.
+
+.. figure:: lna_fbb_sweep.png
+
+   Lowest S21 over the band against supply at ss, both modes, 0 and 70 C, with the p-wells fed
+   from the generator and held at 0 V, ``make fbb-sweep``.
 
 Layout
 ~~~~~~
@@ -362,7 +388,7 @@ KLayout and LVS passed). The inductors are outside it.
 
 .. figure:: lna_core_layout.png
 
-   lna_core as drawn at commit bd80065, whose layout script is that of the runs above, with its
+   lna_core as drawn from the cells of commit 611ee97, the circuit of the runs above, with its
    port labels (``layout/plot.py``).
 
 Behavioural model
@@ -411,10 +437,10 @@ Against the extracted LNA (fingers merged) at 1.6 GHz, from the model bench of r
 
 .. include:: model_compare.rst
 
-Over the band the model stays within 0.51 dB of the extracted S21 at every corner and mode, and
-reads the highest noise figure up to 0.21 dB low, at ss_0v9_70c (Model records, ``make
-model-records`` on commit 9dbd23c). Its IIP3 at 1.6 GHz in high gain at tt is -19.9 dBm, 1.9 dB
-above the transistor-level two-tone bench (-21.81 dBm, run A), so the model's linearity records
+Over the band the model stays within 0.47 dB of the extracted S21 at every corner and mode, and
+reads the highest noise figure up to 0.23 dB low, at ss_0v9_70c (Model records, ``make
+model-records`` on commit 49269d6). Its IIP3 at 1.6 GHz in high gain at tt is -18.8 dBm, 2.2 dB
+above the transistor-level two-tone bench (-21.05 dBm, run A), so the model's linearity records
 are optimistic by about that much. The model holds the high-gain switch as a linear conductance.
 
 .. figure:: model_band.png
@@ -431,12 +457,22 @@ Unmet rows and missed aims
 --------------------------
 
 Every locked row is met at each of its corners, on both extractions, and every project row of
-runs A, B and E is met. The IIP3 stretch row is missed, at -21.81 dBm against -12 dBm
-(tt_1v0_27c, run A), and a stretch row gates nothing. The noise figure stretch row is met, at
-4.41 dB against 4.5 dB. High gain draws 8.34 mW at tt (run A).
+runs A and E is met. Two project rows of run B are missed and stand on the pending list:
+
+* ``headroom_bias_high``: the i1 bias legs run under their VDSAT in high gain at ss_0v9_0c and
+  ss_0v9_70c, by 1.6 to 7.8 mV (20 and 21 uA), because M1's gate sits at V(s1) plus M1's VGS, about
+  0.85 V. There M1 gets about 13 % less current than at tt, and its current follows the supply. The
+  best of three recorded attempts that kept S11 is the circuit as built.
+* ``bias_ratio_mismatch``: in 40 mismatch samples the ratio of an RF device's current to 20 times
+  its replica's reaches 16.2 % (ss at 1.1 V and 0 C), against 10 %. The replicas would need about
+  five times their area, and the low-power limit of 5 mW does not allow the current.
+
+The IIP3 stretch row is missed, at -21.05 dBm against -12 dBm (tt_1v0_27c, run A), and a stretch
+row gates nothing. The noise figure stretch row is met, at 4.44 dB against 4.5 dB. High gain draws
+7.28 mW and low power 4.44 mW at tt (run A).
 
 Design notes also sets aims beyond the specification, each with its recorded attempts. Runs A and
-E give these figures against them:
+E, and ``make fbb-sweep``, give these figures against them:
 
 .. list-table::
    :header-rows: 1
@@ -446,43 +482,49 @@ E give these figures against them:
      - result
    * - NF 5.2 dB max at the worst corner, and no higher than 5.41 dB merged and 5.34 dB per
        finger, the figures before the gain plan
-     - 5.33 dB merged (run A), 5.27 dB per finger (run E), ss_0v9_70c
-     - 5.2 dB missed, no rise
+     - 5.37 dB merged (run A), 5.30 dB per finger (run E), ss_0v9_70c
+     - 5.2 dB missed, no rise past the ceilings
    * - S11 -8.5 dB max at the worst corner
-     - -7.83 dB (ff_1v1_0c, high gain, run A)
+     - -7.86 dB (ff_1v1_0c, high gain, run A)
      - missed
    * - high gain at most 20 dB over the band at tt (a project row), and its lowest point 15 dB
-     - 16.46 to 19.75 dB merged (run A), 19.81 dB at most per finger (run E)
-     - met
+     - 14.93 to 18.32 dB merged (run A), 18.37 dB at most per finger (run E)
+     - 20 dB met, 15 dB missed by 0.07 dB
    * - gain ripple 3 dB max at tt
-     - 3.29 dB in high gain, 2.85 dB in low power (run A)
-     - missed in high gain
+     - 3.39 dB in high gain, 3.09 dB in low power (run A)
+     - missed
    * - IIP3 -15 dBm min at 1.6 GHz
-     - -21.81 dBm (tt, run A)
+     - -21.05 dBm (tt, run A)
      - missed
    * - low power 10 dB min at tt
-     - 11.74 dB (run A)
+     - 10.85 dB (run A)
      - met
    * - low power 7.5 dB min at its worst corner
-     - 8.71 dB merged (ff_1v1_70c, run A), 9.00 dB per finger (run E)
+     - 8.32 dB merged (ff_1v1_70c, run A), 8.41 dB per finger (ss_0v9_70c, run E)
      - met
    * - K 1.2 min at every point of every package row
-     - 1.47 (ss_0v9_0c, high gain, 1 nH grounds, 2 nH supply, run E)
+     - 1.48 (ss_0v9_0c, high gain, 1 nH grounds, 2 nH supply, run E)
      - met
+   * - every binding row held with the reference from 18 to 22 uA
+     - not run; the rows hold 19 to 21 uA
+     - not shown
+   * - both gain limits met down to 0.80 V at ss with the wells biased, 50 mV below the wells at
+       0 V
+     - 0.825 V biased, 0.850 V at 0 V, at 0 and 70 C (``make fbb-sweep``)
+     - missed
 
 The noise figure's margin to the 5.5 dB limit was kept ahead of these aims.
 
 Two rows of the bias bank's own block testbench are missed at crossings of the corners that the
 specification's ranges allow. Their figures come from ``make crossings`` on the schematic, as
-recorded in Recorded sweeps (section "Crossings"), run on the circuit of commit 9dbd23c. Both rows
+recorded in Recorded sweeps (section "Crossings"), run on the circuit of commit 611ee97. Both rows
 stand on the pending list:
 
-* bank_headroom: the i1 bias legs keep 42 to 46 mV of source-drain voltage at fs_0v9_0c,
+* bank_headroom: the i1 bias legs keep 43 to 46 mV of source-drain voltage at fs_0v9_0c,
   ss_0v9_0c and ss_0v9_0c_lowrc, against their 56 mV saturation voltage, so M1 runs below its
-  design current there. The best of three recorded attempts leaves 42 mV at fs_0v9_0c.
-* bank_startup: 0.3 us after the supply ramp the legs are 1.2 to 2.0 % from their final current
-  at ss_0v9_0c, ss_0v9_70c, ss_1v1_0c and ff_1v1_0c_highrc, against 1 %. The best of three recorded
-  attempts leaves 2.0 % at ss_0v9_0c.
+  design current there.
+* bank_startup: 0.3 us after the supply ramp the legs are 1.06 % (ff_1v1_0c_highrc) and 1.11 %
+  (ss_1v1_0c) from their final current, against 1 %.
 
 Every row of the LNA itself is met at all eleven crossings in that record.
 

@@ -455,7 +455,8 @@ The ``kick`` bench runs at the point of lowest K over every package row after th
 (ss_0v9_0c, high gain, 1 nH grounds, 2 nH supply, 50 ohm at both ports): 1 mA for 100 ps into
 rfin gives 110.8 mV pp at rfout in the 20 ns after the kick and 14.7 nV pp 150 ns later, 137.6 dB
 down, so the ring decays (``signoff sim signoff/lna.toml kick --corner ss_0v9_0c`` on commit
-a2f2e25, merged extraction). Before the gain plan the same bench at its lowest point then
+a2f2e25, merged extraction). On the circuit of the bias work (commit 611ee97) the same run gives
+107.8 mV pp and 6.3 nV pp, 144.6 dB down. Before the gain plan the same bench at its lowest point then
 (ff_1v1_0c) gave 279 mV pp and 2.75 nV pp. A K below 1 would say that some passive source or load
 makes the LNA oscillate, not that it does so between 50 ohm ports.
 
@@ -614,8 +615,8 @@ We changed these:
 
 * M3's high-gain leg from 113 to 62 uA. M3's VDS is vdd less its cascode's VGS, since the
   cascode's gate sits at vdd, so only less current (a lower VGS and VDSAT) gives it room. M3 now
-  has 63 mV at ss_0v9_70c with 21 uA. High gain lost about 1 dB and IIP3 moved from -21.8 to
-  -21.0 dBm, because the output switch now sets it.
+  has 63 mV at ss_0v9_70c with 21 uA. High gain lost about 1.5 dB at tt, and IIP3 moved from
+  -21.8 to -21.0 dBm (which device sets it was not probed).
 * M3's supply filter resistor from 98 to 48 ohm, which gives its cascode 275 mV. The package rows
   of ``signoff/lna_core.toml`` still pass with it.
 * Low-power currents, for 40 mismatch samples under 5 mW at 21 uA. M1 takes 0.75 of its
@@ -623,12 +624,18 @@ We changed these:
   and the reference loop's xmref and xmsense from 60 to 20 uA. M1's replica drain resistor is
   halved to hold the bias ratio with M1's lower current.
 * xmgain from 60 to 150 um, so that it pulls the gate line down from saturation at ss_0v9_0c.
-* The loop's compensation, from 1.25 pF with 4.9 kohm to 2 pF with 3 kohm, after ``bias_loop``
+* The loop's compensation, from 1.25 pF with 4.9 kohm to 2 pF with 2.5 kohm, after ``bias_loop``
   measured the loop. The cell's old comment claimed 49 degrees and 10.6 dB, but the first circuit
   read 9.9 dB of gain margin in low power at tt and 45.0 degrees at ff_1v1_70c. With the resized
   legs the gain margin fell to 8.6 dB, and the 2 pF cap alone left it at 8.3 dB, because the
-  zero resistor sets the loop gain above the crossover. With 3 kohm every corner gives 51 degrees
-  and 11.2 dB or more.
+  zero resistor sets the loop gain above the crossover. With 3 kohm every sign-off corner gave 51
+  degrees and 11.2 dB or more, but a reviewer found 9.69 dB at ff_1v1_0c_highrc and 9.90 dB at
+  ss_1v1_0c. With 2.5 kohm the sign-off corners give 49 degrees and 12 dB or more, and ss at
+  1.1 V, 0 C gives 10.5 dB at 22 uA. The bench's 10 % step of the reference, in high gain,
+  agrees: the gate line overshoots 8 % at tt (60 degrees), 17 % at ff_1v1_0c (52 degrees) and
+  not at all at ss_0v9_0c (72 degrees), and settles to 1 % in 28 to 51 ns (run B of the
+  datasheet). The i1 leg's own current settles in 167 to 345 ns, set by its replica node's RC and
+  not by the loop.
 
 Low-power power took four tries, each kept only if the bias ratio held:
 

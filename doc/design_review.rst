@@ -29,7 +29,8 @@ runs are not kept in the project.
 The table keeps each fault, the fix, the test or run that covers it, and where it stands. Unless
 a row names another commit, statuses give the figures of ``signoff run`` of each configuration on
 commit 1600976 for R1 to G8, and on the circuit of commit 7eb4a7f (the gain plan, drawn) for D1 to
-D4, G2, G3, G7, G8, P1 to P5 and H1 to H14. Extracted means the merged extraction of
+D4, G2, G3, G7, G8, P1 to P5 and H1 to H14, and on the circuit of commit 611ee97 (the bias for
+the reference range) for D5 to D9, E1 to E3 and B1 to B10. Extracted means the merged extraction of
 ``signoff/lna.toml``, per finger means Magic's own netlist in ``signoff/lna_core.toml``, and the
 rest is the schematic.
 
@@ -329,10 +330,10 @@ rest is the schematic.
        triode at ss_0v9_0c.
      - ``bias_loop`` breaks the loop at xmgain's gate by Tian's method and steps the reference.
        It found the first circuit at 9.9 dB of gain margin (tt, low power) and 45.0 degrees
-       (ff_1v1_70c). Compensation now 2 pF with 3 kohm, xmgain 150 um wide.
+       (ff_1v1_70c). Compensation now 2 pF with 2.5 kohm, xmgain 150 um wide.
      - ``bias_loop_*`` in ``signoff/lna_bias.toml``
-     - fixed, schematic: 51.5 degrees and 11.2 dB or more in both modes at every corner, 19 and
-       21 uA
+     - fixed, schematic: 49.9 degrees and 12.0 dB or more in both modes at the sign-off corners,
+       19 and 21 uA (B4 for the crossings)
    * - E1
      - high
      - A reference range of 18 to 22 uA breaks three binding rows (low-power power at 22 uA,

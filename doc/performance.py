@@ -93,6 +93,27 @@ LABELS = {
     "nf_high_regulator": "noise figure at the pins, high gain, the same package",
     "bias_ratio": "worst I(RF) / (20 I(replica)) error, three stages, both modes, rfin open, on "
                   "50 ohm and shorted, at 0.9 and 1.1 V and 0 and 70 C",
+    "gain_high_reference": "S21, high gain, reference at 19 and 21 uA",
+    "gain_low_reference": "S21, low power, reference at 19 and 21 uA",
+    "s11_high_reference": "S11, high gain, reference at 19 and 21 uA",
+    "s11_low_reference": "S11, low power, reference at 19 and 21 uA",
+    "nf_high_reference": "noise figure, high gain, reference at 19 and 21 uA",
+    "power_high_reference": "supply power, high gain, at tt, reference at 19 and 21 uA",
+    "power_low_reference": "supply power, low power, at tt, reference at 19 and 21 uA",
+    "power_high_mismatch": "supply power, high gain, at tt with 21 uA, each of 40 samples",
+    "power_low_mismatch": "supply power, low power, at tt with 21 uA, each of 40 samples",
+    "nf_high_mismatch": "noise figure, high gain, at ss_0v9_70c, each of 40 samples",
+    "headroom_rf_high": "least VDS - VDSAT of M1, M2, M3 and the cascodes, high gain, 20 and 21 uA",
+    "headroom_rf_low": "the same, low power",
+    "headroom_bias_high": "least VDS - VDSAT of the bias legs and the reference loop, high gain, "
+                          "20 and 21 uA",
+    "headroom_bias_low": "the same, low power",
+    "bias_loop_pm_high": "phase margin of the reference loop, high gain, 19 and 21 uA",
+    "bias_loop_gm_high": "gain margin of the reference loop, high gain",
+    "bias_loop_pm_low": "phase margin of the reference loop, low power",
+    "bias_loop_gm_low": "gain margin of the reference loop, low power",
+    "bias_ratio_mismatch": "the bias ratio error in each of 40 samples, at ff and ss with 1.1 V "
+                           "and 0 C",
 }
 
 TYPICAL = "tt_1v0_27c"

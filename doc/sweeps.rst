@@ -10,12 +10,12 @@ Gain spread under mismatch
 --------------------------
 
 ``make mismatch`` runs ``signoff sim signoff/lna.toml gain_1g6 --corner ss_0v9_0c --samples 300``.
-On the circuit of the gain plan (commit 9dbd23c, with only documents and one cell comment changed),
-S21 at 1.6 GHz in high gain ranged from 16.44 to 17.62 dB over 300 fixed-seed samples, with a mean
-of 17.02 dB and a sigma of 0.22 dB (extracted core, fingers merged); the run took 27 s. The gain plan
-took 3.5 dB off the mean at this corner and left the spread as it was. The record of commit 7390ffd,
-before the gain plan, gave 19.65 to 21.06 dB, and that of commit ad576b9, before the package work,
-19.63 to 21.05 dB. The specification asks for at least 8 dB in each of 40 samples.
+On the circuit of the bias work (commit 611ee97), S21 at 1.6 GHz in high gain ranged from 15.73
+to 17.53 dB over 300 fixed-seed samples, with a mean of 16.60 dB and a sigma of 0.29 dB (extracted
+core, fingers merged). The bias work took 0.4 dB off the mean at this corner, with M3's high-gain
+current. The record of the gain plan (commit 9dbd23c) gave 16.44 to 17.62 dB, that of commit
+7390ffd, before the gain plan, 19.65 to 21.06 dB, and that of commit ad576b9, before the package
+work, 19.63 to 21.05 dB. The specification asks for at least 8 dB in each of 40 samples.
 
 Body current against well bias
 ------------------------------
@@ -69,8 +69,8 @@ transient at a 5 or 10 ns step, compare the supply current, vpw and the replica 
 with the operating point, and then run the 1.6 GHz tone for 200 ns from the operating point.
 
 ``make crossings`` runs ``signoff run benches/crossings.toml``. The figures below are from the
-schematic, from one run of ``make crossings SIGNOFF_FLAGS="-j 4"`` on the circuit of the bias
-work (commit 49269d6), which took 2 min 4 s. The table is generated from that run by
+schematic, from one run of ``make crossings SIGNOFF_FLAGS="-j 3"`` on the circuit of the bias
+work (commit 611ee97), which took about 3 min while ``make results`` shared the machine. The table is generated from that run by
 ``doc/crossings_table.py``. Pairs are high gain / low power. S21 and K are the lowest over their
 band, NF and S11 the highest. The start-up gain is from ``startup``, the settled gain from
 ``startup_ramp``, and vpw is the higher of the two modes in ``startup``.
@@ -100,7 +100,7 @@ Supply sweep with and without well bias
 ``make fbb-sweep`` runs ``benches/fbb_sweep.sp`` at ss process, 0 and 70 C, with vdd from 0.70 to
 0.90 V in 25 mV steps, once with the p-wells fed from the generator and once with them held at
 0 V (``wells`` = 1 or 0). The bench takes the band's lowest S21 in both modes from an ``.ac`` run
-between 50 ohm ports. On the circuit of the bias work (commit 49269d6, extracted core, fingers
+between 50 ohm ports. On the circuit of the bias work (commit 611ee97, extracted core, fingers
 merged) the 36 runs took 16 s. The table and ``doc/lna_fbb_sweep.png`` are generated from that run
 by ``doc/fbb_table.py``.
 

@@ -19,6 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.netlist import (GROUNDS, NetlistError, flatten, number, output_switch,  # noqa: E402
                            read_subckts, rf_devices)
+from rfmeas.batch import SPICEINIT, SpiceError, run_ngspice  # noqa: E402
 from rfmeas.gmid import GmidError, gmid_within_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,9 +28,6 @@ BOLTZMANN = 1.380649e-23
 F_COMPARE = 1.6e9
 SWEEP = 0.3
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n"
-FAILURE = re.compile(r"error|fatal|abort|singular|converge|too small|iteration limit|"
-                     r"not found|cannot|can't|failed|nan\b", re.IGNORECASE)
 PRINTED = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -49,22 +47,11 @@ def environment():
 # ngspice
 
 def run(folder, name, deck, osdi=None):
-    folder.mkdir(parents=True, exist_ok=True)
     init = SPICEINIT + (f"osdi {osdi}\n" if osdi else "")
-    (folder / ".spiceinit").write_text(init)
-    (folder / name).write_text(deck)
     try:
-        result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True,
-                                text=True, timeout=1200)
-    except subprocess.TimeoutExpired as exc:
-        raise FitError(f"ngspice timed out on {folder / name}") from exc
-    log = result.stdout + result.stderr
-    (folder / (name + ".log")).write_text(log)
-    if result.returncode != 0:
-        raise FitError(f"ngspice exited with {result.returncode} on {folder / name}:\n{log[-1500:]}")
-    bad = [line for line in log.splitlines() if FAILURE.search(line)]
-    if bad:
-        raise FitError(f"ngspice reported a problem on {folder / name}:\n" + "\n".join(bad[:10]))
+        log = run_ngspice(folder, name, deck, init)
+    except SpiceError as exc:
+        raise FitError(str(exc)) from exc
     values = {}
     for line in log.splitlines():
         match = PRINTED.match(line.strip())
