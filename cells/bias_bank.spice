@@ -2,10 +2,10 @@
 .subckt bias_bank ibias mode i1 i2 i3 i_bb vdd vss
 
 * The gate line pgate is set by a loop rather than by a pfet diode. At L = 0.18 um the pfet loses
-* about 30% of its current from 0.5 V down to 0.1 V of VSD, and the legs see 0.05 V (the i1 legs at
-* ss_0v9_0c) to 0.43 V (ff_1v1_70c). xmref therefore drives an nfet diode (xmsense) that sits near the replicas'
-* voltage, so every leg sees about the VSD of xmref. The loop makes xmcompare, a copy of xmsense,
-* sink exactly the current driven into ibias. All pfet legs run at 0.1 uA/um, gm/ID 15.5
+* about 30% of its current from 0.5 V down to 0.1 V of VSD, and the legs see 0.05 V (the i1 legs
+* at ss_0v9_0c) to 0.43 V (ff_1v1_70c). xmref therefore drives an nfet diode (xmsense) that sits
+* near the replicas' voltage, so every leg sees about the VSD of xmref. The loop makes xmcompare,
+* a copy of xmsense, sink exactly the current driven into ibias. All pfet legs run at 0.1 uA/um, gm/ID 15.5
 * (tt) to 17 (ss_0v9_0c), VDSsat 0.056 V, VSG 0.71 V (tt) and 0.83 V (ss_0v9_0c).
 
 * mode decode

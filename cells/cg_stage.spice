@@ -13,7 +13,7 @@ xmr dr ib s well sky130_fd_pr__nfet_01v8 L=0.165 W=12 nf=1 ad=3.48 as=3.48 pd=24
 * by the drop across L1's loss and the load resistors, which scales with its current. The replica's
 * own current through this resistor puts the replica drain below its gate by the same kind of drop,
 * so the mirror ratio holds in both modes.
-* At 1.41 um wide it drops about 60 mV, half the first value, which holds the ratio with M1's
+* At 1.41 um wide it drops about 55 mV, half the first value, which holds the ratio with M1's
 * lower low-power current. Its drop is not in the leg's path: the leg sees the replica's gate.
 xrd ib dr sub sky130_fd_pr__res_high_po w=1.41 l=0.51
 

@@ -9,7 +9,8 @@
 xm1 x g vss well sky130_fd_pr__nfet_01v8 L=0.18 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 xm1c d vc x well sky130_fd_pr__nfet_01v8_lvt L=0.15 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 * replica pair, 1/20
-* The bottom device's 2 um2 give the bias ratio a sigma of about 5 %, too wide for 10 % in 40 samples.
+* The bottom device's 2 um2 give the bias ratio a sigma of about 5 %, too wide for 10 % in
+* 40 samples.
 xmr xr ib vss well sky130_fd_pr__nfet_01v8 L=0.18 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xmrc ib vc xr well sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
