@@ -3,6 +3,7 @@
 .include cells/bias_bank.spice
 .include cells/bbgen.spice
 .param vdd=1.0
+.param iref=20u
 
 * supply ramp and mode
 vdd vdd 0 pwl(0 0 100n {vdd})
@@ -11,28 +12,11 @@ iref vdd ibias {iref}
 
 xbank ibias mode i1 i2 i3 i_bb vdd 0 bias_bank
 
-* the three stages as loads, p-wells held at 0.25 V, the inductors' losses and load resistors
-* standing in for the loads at DC
+* the stages and bbgen as loads
 .include cells/cg_stage.spice
 .include cells/cs_stage2.spice
 .include cells/cs_stage3.spice
-.param iref=20u
-vwell well 0 0.25
-vsense1 i1 replica1 0
-vsense2 i2 replica2 0
-vsense3 i3 replica3 0
-xstage1 s1 d1 well 0 replica1 0 cg_stage
-rls s1 0 34.5
-rload1 d1 vdd 110
-xstage2 g2 d2 well vdd 0 replica2 0 cs_stage2
-rload2 d2 vdd 60
-xstage3 g3 d3 well vdd 0 0 replica3 0 cs_stage3
-rload3 d3 vdd 35
-
-* body-bias generator as the i_bb load
-vsense_bb i_bb bb 0
-xgen bb vpw pw vdd 0 bbgen
-vbody vpw pw 0
+.include benches/bank_loads.spice
 
 .control
 set num_threads=1

@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from model.netlist import NetlistError, number  # noqa: E402
 from rfmeas.batch import SPICEINIT, SpiceError, run_ngspice  # noqa: E402
 
 BANK = "bias_bank"
@@ -21,6 +22,7 @@ COPY = "bias_bank_tian"
 GAIN = "xmgain"
 GATE = "ibias"
 BREAK = "tian_in"
+LOADS = Path(__file__).resolve().parent / "bank_loads.spice"
 
 SWEEP = (1e3, 10e9, 40)         # start, stop, points per decade
 STEP_AT = 0.3e-6                # reference step: start, edge, size, window after the start
@@ -30,19 +32,9 @@ STEP_WINDOW = 2e-6
 SETTLE_BAND = 0.01              # settled within 1% of the step's final change
 DRIFT_LIMIT = 0.001             # the last fifth of the window may drift 0.1% of the change
 
-SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
 
 class LoopError(RuntimeError):
     pass
-
-
-def number(text):
-    match = re.fullmatch(r"\s*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)"
-                         r"(meg|[fpnumkg])?[a-z]*\s*", str(text).lower())
-    if not match:
-        raise LoopError(f"not a number: {text!r}")
-    return float(match.group(1)) * SI.get(match.group(2), 1.0)
 
 
 # the netlist edit
@@ -312,22 +304,7 @@ iref vdd ibias dc {iref:.6g}
 + pwl(0 {iref:.6g} {STEP_AT:.6g} {iref:.6g} {STEP_AT + STEP_EDGE:.6g} {high:.6g})
 xbank ibias mode i1 i2 i3 i_bb vdd 0 {COPY}
 
-* loads as in benches/bias_bank_dc.sp: the three stages with their p-wells held at 0.25 V, the
-* inductors' losses and load resistors standing in for the loads at DC, and bbgen on i_bb
-vwell well 0 0.25
-vsense1 i1 replica1 0
-vsense2 i2 replica2 0
-vsense3 i3 replica3 0
-xstage1 s1 d1 well 0 replica1 0 cg_stage
-rls s1 0 34.5
-rload1 d1 vdd 110
-xstage2 g2 d2 well vdd 0 replica2 0 cs_stage2
-rload2 d2 vdd 60
-xstage3 g3 d3 well vdd 0 0 replica3 0 cs_stage3
-rload3 d3 vdd 35
-vsense_bb i_bb bb 0
-xgen bb vpw pw vdd 0 bbgen
-vbody vpw pw 0
+.include {LOADS}
 
 .control
 set num_threads=1
@@ -390,6 +367,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except LoopError as error:
+    except (LoopError, NetlistError) as error:
         print(f"bias_loop: {error}", file=sys.stderr)
         sys.exit(1)
