@@ -440,8 +440,10 @@ Against the extracted LNA (fingers merged) at 1.6 GHz, from the model bench of r
 Over the band the model stays within 0.47 dB of the extracted S21 at every corner and mode, and
 reads the highest noise figure up to 0.23 dB low, at ss_0v9_70c (Model records, ``make
 model-records`` on commit 49269d6). Its IIP3 at 1.6 GHz in high gain at tt is -18.8 dBm, 2.2 dB
-above the transistor-level two-tone bench (-21.05 dBm, run A), so the model's linearity records
-are optimistic by about that much. The model holds the high-gain switch as a linear conductance.
+above the transistor-level two-tone bench (-21.05 dBm, run A). Its input P1dB reads higher than
+the transistor-level LNA's, by more than this, so the P1dB records overstate the block's
+compression point and are the model's own. The model holds the high-gain switch as a linear
+conductance.
 
 .. figure:: model_band.png
 
@@ -451,7 +453,8 @@ are optimistic by about that much. The model holds the high-gain switch as a lin
 .. figure:: model_linearity.png
 
    Input P1dB and IIP3 against frequency in both modes, five corners, from the model fitted to
-   the extracted core, ``make model-records``. Every figure is listed in Model records.
+   the extracted core, ``make model-records``. The P1dB is the model's own and reads above the
+   transistor-level LNA's. Every figure is listed in Model records.
 
 Unmet rows and missed aims
 --------------------------

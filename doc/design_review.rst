@@ -656,3 +656,10 @@ rest is the schematic.
      - None yet; the package model fixes where it returns.
      - ``sp_reg``
      - open
+   * - M1
+     - low
+     - The datasheet took the model's P1dB as optimistic by the IIP3's margin; a reported
+       single-tone run on the extracted core puts it higher.
+     - P1dB records called the model's own.
+     - none; no row binds compression
+     - text only, not rerun

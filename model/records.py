@@ -269,7 +269,10 @@ def write_rst(path, band_rows, linear_rows, commit):
               f"Input P1dB from a single tone stepped from {P1DB_LEVELS[0]:.0f} to "
               f"{P1DB_LEVELS[-1]:.0f} dBm in 2 dB steps; IIP3 from two tones "
               f"{TONE_SPACING / 1e6:.0f} MHz apart at {TONE_LEVELS[0]:.0f} and {TONE_LEVELS[1]:.0f} "
-              "dBm per tone, with the 3:1 slope checked. Both are transients of the model into 50 ohm.",
+              "dBm per tone, with the 3:1 slope checked. Both are transients of the model into 50 ohm. "
+              "The model's input P1dB reads higher than the transistor-level LNA's, by more than its "
+              "IIP3 does, so the P1dB records overstate the block's compression point and are the "
+              "model's own.",
               "", ".. list-table::", "   :header-rows: 1", "",
               "   * - corner", "     - mode", "     - frequency (GHz)", "     - input P1dB (dBm)",
               "     - IIP3 (dBm)"]
